@@ -72,34 +72,69 @@ def phase_margin(frequency, gain):
     return 180 + phase[low] + share * (phase[high] - phase[low]), crossover
 
 
-def settling_time(time, value, start, band):
-    """Time from start to the last exit of the band (a share of the final value) around the final value."""
+def settling_time(time, value, start, band, tail=0.05):
+    """Time from start to the last exit of the band (a share of the final value) around the final value.
+
+    The final value is the mean over the last share tail of the run after start, which must lie in the band.
+    """
     time, value = numpy.asarray(time, float), numpy.asarray(value, float)
     if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("the transient needs rising times")
     if not time[0] <= start < time[-1]:
         raise MeasureError(f"the start {start:g} s lies outside the run")
-    final = value[-1]
+    ending = time >= time[-1] - tail * (time[-1] - start)
+    final = value[ending].mean()
     if final == 0:
         raise MeasureError("the final value is 0, so the band has no size")
-    outside = numpy.nonzero((numpy.abs(value - final) > band * abs(final)) & (time >= start))[0]
-    if not len(outside):
-        return 0.0
-    last = outside[-1]
-    if last == len(time) - 1:
+    outside = (numpy.abs(value - final) > band * abs(final)) & (time >= start)
+    if numpy.any(outside[ending]):
         raise MeasureError("the value is still outside the band at the end of the run")
+    if not numpy.any(outside):
+        return 0.0
+    last = numpy.nonzero(outside)[0][-1]
     # the crossing back into the band, between the last point outside and the next one
     edge = final + math.copysign(band * abs(final), value[last] - final)
     share = (edge - value[last]) / (value[last + 1] - value[last])
     return time[last] + share * (time[last + 1] - time[last]) - start
 
 
-def worst(values, key=abs):
-    """The value furthest from zero, whichever comes first."""
+def transfer_errors(currents, outputs, resistance=10e3, reference=50e-6):
+    """Worst error of OUT against IX x R, and worst departure of OUT/IX from its value at the reference current, in %."""
+    currents, outputs = numpy.asarray(currents, float), numpy.asarray(outputs, float)
+    if len(currents) < 2 or len(currents) != len(outputs) or numpy.any(currents <= 0):
+        raise MeasureError("the transfer needs two or more positive currents, each with its output")
+    matches = numpy.nonzero(numpy.isclose(currents, reference, rtol=1e-6))[0]
+    if len(matches) != 1:
+        raise MeasureError(f"the transfer has no single point at {reference:g} A")
+    gain = outputs / currents
+    error = worst(100 * (gain / resistance - 1))
+    linearity = worst(100 * (gain / gain[matches[0]] - 1))
+    return abs(error), abs(linearity)
+
+
+def started(time, current, windows, share=0.9):
+    """1 if the current reaches the share of its final value within every window (start, end), else 0."""
+    time, current = numpy.asarray(time, float), numpy.asarray(current, float)
+    if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("the transient needs rising times")
+    final = current[-1]
+    if final <= 0:
+        return 0
+    for start, end in windows:
+        if not time[0] <= start < end <= time[-1]:
+            raise MeasureError(f"the window {start:g} to {end:g} s lies outside the run")
+        inside = (time >= start) & (time <= end)
+        if not numpy.any(current[inside] >= share * final):
+            return 0
+    return 1
+
+
+def worst(values):
+    """The value furthest from zero; of two equally far, the first."""
     values = list(values)
     if not values:
         raise MeasureError("no values")
-    return max(values, key=key)
+    return max(values, key=abs)
 
 
 def emit(name, value):
@@ -117,8 +152,18 @@ def main(arguments):
         elif command == "settle" and len(arguments) == 5:
             data = read_table(arguments[2], 2)
             emit(arguments[1], settling_time(data[:, 0], data[:, 1], float(arguments[3]), float(arguments[4])) * 1e6)
+        elif command == "transfer" and len(arguments) == 2:
+            data = read_table(arguments[1], 2)
+            error, linearity = transfer_errors(data[:, 0], data[:, 1])
+            emit("err_pct", error)
+            emit("lin_pct", linearity)
+        elif command == "startup" and len(arguments) == 3:
+            data = read_table(arguments[1], 2)
+            windows = read_table(arguments[2], 2)
+            emit("started", started(data[:, 0], data[:, 1], [tuple(row) for row in windows]))
         else:
-            raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND")
+            raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
+                               " | transfer TABLE | startup TABLE WINDOWS")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -1,0 +1,27 @@
+Biltrac supply current, enabled
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=100e-6
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x {ix}
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+tran 5n 6u 0 20n
+meas tran idd_avg avg i(vdd) from=5u to=6u
+let idd_ma = -idd_avg * 1e3
+print idd_ma
+.endc
+.end

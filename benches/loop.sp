@@ -1,0 +1,32 @@
+Biltrac Y-to-X loop gain, two injections at the X to XS joint
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=20e-6
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x {ix}
+cpd x 0 5p
+vprobe xs x dc 0 ac 0
+iprobe 0 xs dc 0 ac 0
+cout out 0 2p
+xdut vdd 0 en y x xs zo zo out out biltrac_open
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+alter vprobe ac=1
+ac dec 40 1k 1g
+wrdata loop_voltage.txt v(x) v(xs)
+alter vprobe ac=0
+alter iprobe ac=1
+ac dec 40 1k 1g
+wrdata loop_current.txt i(vprobe)
+.endc
+.end

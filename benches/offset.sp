@@ -1,0 +1,28 @@
+Biltrac systematic offset and drain balance
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=20e-6
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x {ix}
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+op
+let offset_mv = abs(v(x) - v(y)) * 1e3
+let balance_mv = abs(v(xdut.xopen.xccii.a1) - v(xdut.xopen.xccii.d4)) * 1e3
+let cancel_mv = abs(v(xdut.xopen.xccii.p11) - v(xdut.xopen.xccii.p15)) * 1e3
+print offset_mv balance_mv cancel_mv
+.endc
+.end

@@ -1,0 +1,26 @@
+Biltrac small-signal resistance at X
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=20e-6
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x dc {ix} ac 1
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+ac lin 1 1 1
+let rx_ohm = mag(v(x))
+print rx_ohm
+.endc
+.end

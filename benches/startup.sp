@@ -1,0 +1,32 @@
+Biltrac reference start-up on a supply ramp, then on enable
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=100e-6 ramp_us=1
+.param ramp={ramp_us*1u} toff={ramp+10u} ton={toff+10u} tend={ton+10u}
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+ven en0 0 pwl(0 0 {ramp} {vdd} {toff} {vdd} {toff+2n} 0 {ton} 0 {ton+2n} {vdd})
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x {ix}
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+* the step follows the ramp, so a 1 ms ramp takes some thousand points
+.tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
+.option method=gear reltol=1e-4
+.save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
+.control
+set num_threads=1
+run
+let iref = -@n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
+wrdata startup.txt iref
+echo "$&ramp $&toff" > startup_windows.txt
+echo "$&ton $&tend" >> startup_windows.txt
+.endc
+.end

@@ -1,0 +1,29 @@
+Biltrac transfer, OUT against IX x 10 kOhm
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x 20e-6
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+echo "# ix out" > transfer.txt
+foreach ix 2e-6 5e-6 10e-6 20e-6 50e-6 100e-6
+  alter iix dc = $ix
+  op
+  echo "$ix $&v(out)" >> transfer.txt
+end
+.endc
+.end

@@ -1,0 +1,26 @@
+Biltrac wake-up from power-down
+.include ../spice/biltrac.spice
+.include ../build/spice/biltrac_bias.spice
+.include ../build/spice/biltrac_ccii.spice
+.include ../build/spice/biltrac_zmirror.spice
+.include ../build/spice/biltrac_buffer.spice
+.param vdd=3.3 vy=1.4 ix=20e-6 ten=200n
+
+vdd vdd 0 {vdd}
+ven en0 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+iix 0 x {ix}
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4
+.save v(out)
+.control
+set num_threads=1
+tran 2n 8u 0 4n
+wrdata wakeup.txt v(out)
+.endc
+.end

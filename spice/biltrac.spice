@@ -1,0 +1,23 @@
+* Biltrac top level, hand-written
+
+.subckt biltrac_open VDD VSS EN Y X XS ZO ZI OUT FB
+xbias VDD VSS EN ENB RDY ib_tail ib_out ib_zm ib_buf biltrac_bias
+xccii VDD VSS EN ENB RDY Y X XS ZO ib_tail ib_out biltrac_ccii
+xzm VDD VSS EN ENB ZI ib_zm S biltrac_zmirror
+xbuf VDD VSS EN ENB S FB ib_buf OUT biltrac_buffer
+
+* estimated wire loads, 0.1 fF/um of metal 2 over the block distances
+cw_enb ENB VSS 40f
+cw_rdy RDY VSS 20f
+cw_tail ib_tail VSS 20f
+cw_out ib_out VSS 20f
+cw_zm ib_zm VSS 30f
+cw_buf ib_buf VSS 40f
+cw_zo ZO VSS 30f
+cw_s S VSS 30f
+cw_x X VSS 20f
+.ends biltrac_open
+
+.subckt biltrac VDD VSS EN Y X OUT
+xopen VDD VSS EN Y X X ZO ZO OUT OUT biltrac_open
+.ends biltrac

@@ -1,0 +1,176 @@
+import math
+import pathlib
+import sys
+
+import numpy
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def write_complex(path, frequency, *vectors):
+    columns = []
+    for vector in vectors:
+        columns += [frequency, vector.real, vector.imag]
+    numpy.savetxt(path, numpy.column_stack(columns))
+
+
+def two_pole_probe(tmp_path, dc_gain, pole1, pole2, source_ohm=1e3, load_farad=1e-12):
+    """Tables of both injections for a Thevenin amplifier -A with output resistance source_ohm into a gate load."""
+    frequency = numpy.logspace(2, 9, 561)
+    s = 2j * math.pi * frequency
+    gain = dc_gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+    source, load = source_ohm + 0 * s, 1 / (s * load_farad)
+
+    # voltage run: forward side b = a + 1, the load draws b / load through the source impedance
+    forward = 1 / (1 + gain + source / load)
+    returned = forward - 1
+    # current run: 1 A into the joint, i leaves into the return side
+    node = 1 / ((1 + gain) / source + 1 / load)
+    current = node * (1 + gain) / source
+    write_complex(tmp_path / "voltage.txt", frequency, returned, forward)
+    write_complex(tmp_path / "current.txt", frequency, current)
+    true_loop = gain * load / (load + source)
+    return frequency, true_loop
+
+
+def analytic_margin(frequency, loop):
+    magnitude = numpy.abs(loop)
+    index = numpy.nonzero(magnitude < 1)[0][0]
+    return 180 + math.degrees(numpy.unwrap(numpy.angle(loop))[index])
+
+
+@pytest.mark.parametrize("pole2", [3e6, 10e6, 40e6])
+def test_phase_margin_of_a_known_two_pole_loop(tmp_path, pole2):
+    frequency, loop = two_pole_probe(tmp_path, 1e4, 1e3, pole2)
+    found, crossover = measure.phase_margin(*measure.loop_gain(tmp_path / "voltage.txt", tmp_path / "current.txt"))
+    # |T| = 1 near sqrt(A0 p1 p2) for A0 p1 >> p2, where the margin is atan(p2 / fc)
+    expected = analytic_margin(frequency, loop)
+    assert found == pytest.approx(expected, abs=1.0)
+    assert 10 < found < 90
+    assert crossover == pytest.approx(frequency[numpy.nonzero(numpy.abs(loop) < 1)[0][0]], rel=0.05)
+
+
+def test_two_injections_remove_the_loading(tmp_path):
+    # a heavy load: the voltage injection alone would read a different margin
+    frequency, loop = two_pole_probe(tmp_path, 1e4, 1e3, 10e6, source_ohm=20e3, load_farad=5e-12)
+    found, _ = measure.phase_margin(*measure.loop_gain(tmp_path / "voltage.txt", tmp_path / "current.txt"))
+    assert found == pytest.approx(analytic_margin(frequency, loop), abs=1.0)
+
+
+def test_swapped_voltage_columns_do_not_pass_for_a_loop(tmp_path):
+    two_pole_probe(tmp_path, 1e4, 1e3, 10e6)
+    data = numpy.loadtxt(tmp_path / "voltage.txt")
+    numpy.savetxt(tmp_path / "swapped.txt", data[:, [3, 4, 5, 0, 1, 2]])
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(*measure.loop_gain(tmp_path / "swapped.txt", tmp_path / "current.txt"))
+
+
+def test_margin_needs_a_crossing():
+    frequency = numpy.logspace(3, 6, 31)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 10 * numpy.ones(31, complex))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, 0.5 * numpy.ones(31, complex))
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "absent.txt", 2)
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(CASES / "garbled_table.txt", 6)
+    (tmp_path / "short.txt").write_text("1 2 3\n4 5 6\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "short.txt", 2)
+
+
+def first_order(rising, tau=100e-9, start=200e-9, final=0.5):
+    time = numpy.linspace(0, 3e-6, 30001)
+    step = numpy.where(time < start, 0.0, 1 - numpy.exp(-(time - start) / tau))
+    value = final * step if rising else final * (2 - step)
+    return time, value, start, tau
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_settling_of_a_first_order_step(rising):
+    time, value, start, tau = first_order(rising)
+    found = measure.settling_time(time, value, start, 0.01)
+    expected = tau * math.log(100)
+    assert found == pytest.approx(expected, rel=0.01)
+
+
+def test_settling_counts_the_last_exit_of_a_ringing_response():
+    time = numpy.linspace(0, 5e-6, 50001)
+    value = 1 - numpy.exp(-time / 300e-9) * numpy.cos(2 * math.pi * 5e6 * time)
+    found = measure.settling_time(time, value, 0.0, 0.01)
+    # the envelope leaves the band at 300 ns x ln 100
+    assert 1.2e-6 < found <= 300e-9 * math.log(100) + 1e-9
+
+
+def test_settling_measures_from_the_start_given():
+    time, value, start, tau = first_order(True)
+    assert measure.settling_time(time, value, 0.0, 0.01) == pytest.approx(start + tau * math.log(100), rel=0.01)
+
+
+def test_unsettled_or_empty_runs_fail():
+    time = numpy.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, numpy.sin(2 * math.pi * 10e6 * time) + 0.1, 0.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, numpy.zeros(101), 0.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_time(time, numpy.ones(101), 2e-6, 0.01)
+
+
+def test_transfer_errors_pick_the_worst_point_either_way():
+    currents = numpy.array([2e-6, 5e-6, 10e-6, 20e-6, 50e-6, 100e-6])
+    outputs = currents * 10e3 * numpy.array([1.00, 1.01, 1.00, 1.00, 1.00, 0.98])
+    error, linearity = measure.transfer_errors(currents, outputs)
+    assert error == pytest.approx(2.0, rel=1e-6)
+    assert linearity == pytest.approx(2.0, rel=1e-6)
+    error, linearity = measure.transfer_errors(currents[::-1], outputs[::-1])
+    assert error == pytest.approx(2.0, rel=1e-6)
+    outputs = currents * 10e3 * numpy.array([0.99, 1.00, 1.00, 1.00, 1.02, 1.02])
+    error, linearity = measure.transfer_errors(currents, outputs)
+    assert error == pytest.approx(2.0, rel=1e-6)
+    assert linearity == pytest.approx(100 * (0.99 / 1.02 - 1) * -1, rel=1e-6)
+
+
+def test_transfer_needs_its_reference_point():
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_errors([2e-6, 5e-6], [0.02, 0.05])
+    with pytest.raises(measure.MeasureError):
+        measure.transfer_errors([2e-6, 50e-6], [0.02])
+
+
+def test_worst_keeps_the_sign_and_takes_either_order():
+    assert measure.worst([0.5, -2.0, 1.5]) == -2.0
+    assert measure.worst([1.5, -2.0, 0.5]) == -2.0
+    assert measure.worst([3.0, -2.0]) == 3.0
+    with pytest.raises(measure.MeasureError):
+        measure.worst([])
+
+
+def test_start_up_in_every_window():
+    time = numpy.linspace(0, 30e-6, 3001)
+    current = numpy.where((time > 2e-6) & (time < 10e-6) | (time > 20e-6), 5e-6, 0.0)
+    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 1
+    stuck = numpy.where(time > 20e-6, 5e-6, 0.0)
+    assert measure.started(time, stuck, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 0
+    low = numpy.where(time > 20e-6, 5e-6, 4e-6)
+    assert measure.started(time, low, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.started(time, current, [(1e-6, 40e-6)])
+
+
+def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
+    table = tmp_path / "transfer.txt"
+    table.write_text("# ix out\n2e-6 0.0202\n50e-6 0.5\n100e-6 1.0\n")
+    assert measure.main(["transfer", str(table)]) == 0
+    assert capsys.readouterr().out.split("\n")[:2] == ["err_pct = 1", "lin_pct = 1"]
+    assert measure.main(["transfer", str(tmp_path / "absent.txt")]) == 1
+    assert "Error:" in capsys.readouterr().out
+    assert measure.main(["bogus"]) == 1
