@@ -11,7 +11,8 @@ ven en0 0 {vdd}
 ren en0 en 1k
 vyy yy 0 {vy}
 ry yy y 10k
-iix 0 x {ix}
+iix 0 xi {ix}
+vix xi x 0
 cpd x 0 5p
 vz zi zo 0
 cout out 0 2p
@@ -21,7 +22,7 @@ xdut vdd 0 en y x x zo zi out out biltrac_open
 .control
 set num_threads=1
 op
-let gain_err_pct = abs(i(vz) / {ix} - 1) * 100
+let gain_err_pct = abs(i(vz) / i(vix) - 1) * 100
 print gain_err_pct
 .endc
 .end
