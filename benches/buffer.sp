@@ -18,7 +18,7 @@ iprobe 0 fb dc 0 ac 0
 cout out 0 2p
 xdut vdd 0 en y x x zo zo out fb biltrac_open
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 alter vprobe ac=1

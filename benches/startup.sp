@@ -19,7 +19,7 @@ xdut vdd 0 en y x out biltrac
 
 * the step follows the ramp, so a 1 ms ramp takes some thousand points
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
 .control
 set num_threads=1

@@ -18,7 +18,7 @@ vz zi zo 0
 cout out 0 2p
 xdut vdd 0 en y x x zo zi out out biltrac_open
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
 op
