@@ -52,6 +52,8 @@ class Cell:
                 nets, params = words[2:2 + len(pins)], dict(word.split("=", 1) for word in words[2 + len(pins):])
                 if len(nets) != len(pins) or any("=" in net for net in nets):
                     raise SystemExit(f"{path}:{number}: {name} needs {len(pins)} nets")
+                if any(device[0] == name for device in self.devices):
+                    raise SystemExit(f"{path}:{number}: {name} is named twice")
                 self.devices.append((name, kind, dict(zip(pins, nets)), params, comment.strip()))
 
     def schematic(self):
