@@ -19,7 +19,7 @@ xdut vdd 0 en y x out biltrac
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
-tran 5n 6u 0 20n
+tran 5n 6u 0 20n uic
 meas tran idd_avg avg i(vdd) from=5u to=6u
 let idd_ma = -idd_avg * 1e3
 print idd_ma

@@ -18,9 +18,13 @@ iprobe 0 xs dc 0 ac 0
 cout out 0 2p
 xdut vdd 0 en y x xs zo zo out out biltrac_open
 
+
+* the operating point is the end of a 10 us transient from power-up, because the ready latch
+* and the start-up circuit leave Newton's method other states to find
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+optran 0 0 0 5n 10u 0
 alter vprobe ac=1
 ac dec 40 1k 1g
 wrdata loop_voltage.txt v(x) v(xs)

@@ -16,9 +16,13 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
+
+* the operating point is the end of a 10 us transient from power-up, because the ready latch
+* and the start-up circuit leave Newton's method other states to find
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+optran 0 0 0 5n 10u 0
 echo "# ix out" > transfer.txt
 foreach ix 2e-6 5e-6 10e-6 20e-6 50e-6 100e-6
   alter iix dc = $ix

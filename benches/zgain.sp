@@ -18,9 +18,13 @@ vz zi zo 0
 cout out 0 2p
 xdut vdd 0 en y x x zo zi out out biltrac_open
 
+
+* the operating point is the end of a 10 us transient from power-up, because the ready latch
+* and the start-up circuit leave Newton's method other states to find
 .option method=gear reltol=1e-4 rshunt=1e12
 .control
 set num_threads=1
+optran 0 0 0 5n 10u 0
 op
 let gain_err_pct = abs(i(vz) / i(vix) - 1) * 100
 print gain_err_pct

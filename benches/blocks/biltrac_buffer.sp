@@ -9,11 +9,13 @@ biltrac_buffer block testbench
 
 .param vdd=3.3 ib=5u
 .temp 27
-.option method=gear reltol=1e-4 itl1=1000 itl6=100
+* the powered-down copies leave nodes held only by leakage, which stops the operating point at -40 C
+* without rshunt; 1e15 Ohm adds a few fA to the supply current
+.option method=gear reltol=1e-4 itl1=1000 itl6=100 rshunt=1e15
 
 vsup vdd 0 {vdd}
 
-* bias cell stand-in: one 5 uA diode, one mirror output for every copy
+* bias cell stand-in, a 5 uA diode mirrored into every copy
 iref vdd nref {ib}
 xnref nref nref 0 0 sg13_hv_nmos w=2u l=4u
 xnb20 ib20 nref 0 0 sg13_hv_nmos w=2u l=4u
@@ -42,16 +44,15 @@ vin1v in1v_s 0 1.0
 vstep step_s 0 pulse(20m 1.0 4u 2n 2n 20u 40u)
 
 * followers at 20 mV and 1 V
-vm20 vdd vdd20 0
 rin20 in20_s inp20 10k
-x20 vdd20 0 enon enbon inp20 out20 ib20 out20 biltrac_buffer
+x20 vdd 0 enon enbon inp20 out20 ib20 out20 biltrac_buffer
 cl20 out20 0 2p
-vm1v vdd vdd1v 0
 rin1v in1v_s inp1v 10k
-x1v vdd1v 0 enon enbon inp1v out1v ib1v out1v biltrac_buffer
+x1v vdd 0 enon enbon inp1v out1v ib1v out1v biltrac_buffer
 cl1v out1v 0 2p
 
-* loop broken between OUT and FB, two-injection probe (voltage and current copies)
+* loop broken between OUT and FB, one copy for voltage and one for current injection
+* (Middlebrook), combined as T = (Tv*Ti - 1)/(Tv + Ti + 2)
 rinv20 in20_s inpv20 10k
 xv20 vdd 0 enon enbon inpv20 fbv20 ibv20 outv20 biltrac_buffer
 clv20 outv20 0 2p
@@ -74,9 +75,8 @@ vfbi1v ji1v fbi1v 0
 iinji1v 0 ji1v dc 0 ac 1
 
 * enable rising with the input already applied
-vmt20 vdd vddt20 0
 rint20 in20_s inpt20 10k
-xt20 vddt20 0 en enb inpt20 outt20 ibt20 outt20 biltrac_buffer
+xt20 vdd 0 en enb inpt20 outt20 ibt20 outt20 biltrac_buffer
 clt20 outt20 0 2p
 vmt1v vdd vddt1v 0
 rint1v in1v_s inpt1v 10k
@@ -95,15 +95,10 @@ set wr_singlescale
 op
 let err20 = 1e3*(v(out20) - v(inp20))
 let err1v = 1e3*(v(out1v) - v(inp1v))
-let idd20 = 1e6*i(vm20)
-let idd1v = 1e6*i(vm1v)
 echo "err_mv_20m = $&err20"
 echo "err_mv_1v = $&err1v"
 let swing = 1e3*(v(x20.gate2) - v(x1v.gate2))
 echo "gate_swing_mv = $&swing"
-echo "idd_op_ua_20m = $&idd20"
-echo "idd_op_ua_1v = $&idd1v"
-print v(x20.gate2) v(x1v.gate2) v(x1v.fold1) v(x1v.fold2) v(x1v.nmir) v(x1v.ndrop) v(x20.vcn) v(x20.vcp) v(x20.pbias) v(x20.tail) v(x1v.tail) v(x1v.top1) v(x1v.top2)
 
 ac dec 40 1 1g
 let tv20 = -v(outv20)/v(fbv20)
@@ -135,7 +130,6 @@ echo "loop_gain_db_1v = $&a0db1v"
 
 tran 0.5n 6u 0 1n
 let ten = 1u + 1n
-let fin20 = v(outt20)[length(time)-1]
 meas tran fin20 find v(outt20) at=3.9u
 meas tran fin1v find v(outt1v) at=3.9u
 meas tran fins find v(outs) at=5.9u
@@ -144,21 +138,17 @@ let bad1v = abs(v(outt1v) - fin1v) gt 0.01*fin1v
 let bads = (abs(v(outs) - fins) gt 0.01*fins) * (time lt 5.9u)
 let ts20 = (vecmax(bad20*time) - ten)*1e6
 let ts1v = (vecmax(bad1v*time) - ten)*1e6
+let ts = (ts20 gt ts1v)*ts20 + (ts20 le ts1v)*ts1v
 let tss = (vecmax(bads*time) - 4u - 1n)*1e6
-meas tran ioff20 avg i(vmt20) from=0.5u to=0.95u
-meas tran ioff1v avg i(vmt1v) from=0.5u to=0.95u
-meas tran ion20 avg i(vmt20) from=3.5u to=3.9u
-meas tran ion1v avg i(vmt1v) from=3.5u to=3.9u
-let idd_on = 1e6*ion1v
-let idd_off = 1e6*ioff1v
-let idd_on_20m = 1e6*ion20
-let idd_off_20m = 1e6*ioff20
+meas tran ioff avg i(vmt1v) from=0.5u to=0.95u
+meas tran ion avg i(vmt1v) from=3.5u to=3.9u
+let idd_on = 1e6*ion
+let idd_off = 1e6*ioff
+echo "t_settle_us = $&ts"
 echo "t_settle_us_20m = $&ts20"
 echo "t_settle_us_1v = $&ts1v"
 echo "t_step_us = $&tss"
 echo "idd_on_ua = $&idd_on"
 echo "idd_off_ua = $&idd_off"
-echo "idd_on_ua_20m = $&idd_on_20m"
-echo "idd_off_ua_20m = $&idd_off_20m"
 .endc
 .end
