@@ -129,6 +129,22 @@ def started(time, current, windows, share=0.9):
     return 1
 
 
+def enabled_windows(time, enable, supply, share=0.9):
+    """The spans in which the supply is up to its share of its final value and enable is above half of it."""
+    time, enable, supply = (numpy.asarray(values, float) for values in (time, enable, supply))
+    level = supply[-1]
+    if level <= 0:
+        raise MeasureError("the supply ends at 0 V")
+    on = (supply >= share * level) & (enable >= 0.5 * supply)
+    edges = numpy.diff(on.astype(int))
+    starts = list(time[1:][edges == 1]) + ([time[0]] if on[0] else [])
+    ends = list(time[1:][edges == -1]) + ([time[-1]] if on[-1] else [])
+    windows = list(zip(sorted(starts), sorted(ends)))
+    if not windows:
+        raise MeasureError("enable is never high with the supply up")
+    return windows
+
+
 def worst(values):
     """The value furthest from zero; of two equally far, the first."""
     values = list(values)
@@ -157,13 +173,14 @@ def main(arguments):
             error, linearity = transfer_errors(data[:, 0], data[:, 1])
             emit("err_pct", error)
             emit("lin_pct", linearity)
-        elif command == "startup" and len(arguments) == 3:
-            data = read_table(arguments[1], 2)
-            windows = read_table(arguments[2], 2)
-            emit("started", started(data[:, 0], data[:, 1], [tuple(row) for row in windows]))
+        elif command == "startup" and len(arguments) == 2:
+            data = read_table(arguments[1], 6)
+            windows = enabled_windows(data[:, 0], data[:, 3], data[:, 5])
+            emit("started", started(data[:, 0], data[:, 1], windows))
+            emit("windows", len(windows))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
-                               " | transfer TABLE | startup TABLE WINDOWS")
+                               " | transfer TABLE | startup TABLE")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

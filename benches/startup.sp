@@ -20,13 +20,11 @@ xdut vdd 0 en y x out biltrac
 * the step follows the ramp, so a 1 ms ramp takes some thousand points
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
 .option method=gear reltol=1e-4 rshunt=1e12
-.save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
+.save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids] v(en) v(vdd)
 .control
 set num_threads=1
 run
-let iref = -@n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
-wrdata startup.txt iref
-echo "$&ramp $&toff" > startup_windows.txt
-echo "$&ton $&tend" >> startup_windows.txt
+let iref = @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
+wrdata startup.txt iref v(en) v(vdd)
 .endc
 .end

@@ -174,3 +174,17 @@ def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     assert measure.main(["transfer", str(tmp_path / "absent.txt")]) == 1
     assert "Error:" in capsys.readouterr().out
     assert measure.main(["bogus"]) == 1
+
+
+def test_enabled_windows_follow_the_supply_and_enable():
+    time = numpy.linspace(0, 40e-6, 4001)
+    supply = numpy.clip(time / 10e-6, 0, 1) * 3.3
+    enable = numpy.where((time > 20e-6) & (time < 30e-6), 0.0, supply)
+    windows = measure.enabled_windows(time, enable, supply)
+    assert len(windows) == 2
+    assert windows[0][0] == pytest.approx(9e-6, abs=0.05e-6)
+    assert windows[0][1] == pytest.approx(20e-6, abs=0.05e-6)
+    assert windows[1][0] == pytest.approx(30e-6, abs=0.05e-6)
+    assert windows[1][1] == pytest.approx(40e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.enabled_windows(time, numpy.zeros_like(time), supply)
