@@ -1,7 +1,7 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := biltrac_bias biltrac_ccii biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist schematics test clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
@@ -24,3 +24,8 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 
 clean:
 	rm -rf build
+
+test: netlist
+	python3 -m pytest -q tests
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -19,7 +19,9 @@ xdut vdd 0 en y x out biltrac
 
 * the step follows the ramp, so a 1 ms ramp takes some thousand points
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
-.option method=gear reltol=1e-4 rshunt=1e12
+* on the slow ramp the step control stalls where the ready latch flips, unless every node has
+* 1 GOhm to ground, at most 3.6 nA a node
+.option method=gear reltol=1e-4 rshunt=1e9
 .save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids] v(en) v(vdd)
 .control
 set num_threads=1
