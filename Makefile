@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics test clean
+.PHONY: all netlist schematics test plots clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlist
@@ -29,3 +29,10 @@ test: netlist
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# needs matplotlib; the pictures are committed under doc/
+WAKE_RUN := build/signoff/biltrac.sim.wakeup/spec/wakeup
+plots: netlist
+	signoff sim signoff/biltrac.toml wakeup --corner ss_cold
+	python3 doc/plot_wakeup.py $(WAKE_RUN)/ss_cold_ix_2e-06_vy_2.0/wakeup_nodes.txt doc/wakeup_ss_cold.png \
+	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, schematic"

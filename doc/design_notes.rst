@@ -1,0 +1,109 @@
+Design notes
+============
+
+Each entry is a failure met while designing the channel, with its cause and the fix that
+stands in the schematics now. Figures are from ``signoff sim`` runs of the named bench on
+the schematic netlists, unless a note says otherwise.
+
+Conveyor loop
+-------------
+
+Loop stuck at the rail at ss_cold, IX = 100 uA
+   The operating point at 3.0 V and -40 C put X at VDD. M6, RS6 and the M7 diode need
+   I8/(N Gm6) + VSG6 + VGS7 of supply, and with N = 4 and RS6 = 45 kOhm that was 1.4 V +
+   1.1 V + 1.0 V. The cascode M8c also starved M8 of drain voltage. N became 1 (M7, M8 and M9
+   equal), RS6 9 kOhm for N Gm6 near 100 uS, M6 wider, M8 and M8c wider and the NMOS
+   cascode bias lower.
+
+Phase margin of 35 to 41 degrees
+   The first Rz put the zero above the crossover. With Rz raised the margin was still 50
+   degrees at IX = 2 uA, set by the pole at node C, where nine units of M7 hang on a diode
+   carrying (IB + IX)/4. N = 1 raises that pole three times, and the margin came to 60 to 65
+   degrees at every corner (loop bench).
+
+Cancellation drains 200 mV apart at ff_hot
+   The PMOS cascode bias, one narrow diode, fell to VDD - 1.7 V at ff_hot and pushed the
+   cascode M15c into triode, so M11 and M15 no longer saw the same drain voltage. The bias is
+   now a diode at the density of M12c over a triode device (MB8, MB8A), which tracks the
+   corners. The cancel_match row holds the two drains within 20 mV.
+
+IZ/IX error of 1.05 % at IX = 2 uA, VY = 0.8 V
+   ZO sits near 2.7 V at 2 uA while X is at 0.8 V, and the single NMOS cascode of M9 let 6 mV
+   of that difference reach M9's drain. A second cascode M9cc, whose gate is X lifted by the
+   follower MF, holds M9c's drain at the level that M8c sees. At ff_hot the PMOS side failed
+   the same way (3 to 9 %), because ZO is only 0.45 V below VDD there and M13 and M12 work at
+   the edge of saturation. The mirror image, M12cc with its gate at ZO lowered by the
+   follower MZF, holds M12c's drain at the level that M13c sees. The worst error is now
+   0.83 % at ff_hot, IX = 2 uA, VY = 0.8 V (zgain bench).
+
+Offset sigma of 5.6 mV
+   A 20 kOhm source resistor on each pair device cut gm1 four times, to shrink Cc and its
+   slewing. The mirror's mismatch current is referred to the input through gm1, so its share
+   grew four times. The resistors are now 3.3 kOhm, Cc 6 pF and Rz 29 kOhm, and the sigma is
+   2.25 mV over 50 samples (mismatch bench). The stretch row of 1 mV is missed; it needs a
+   larger mirror, whose capacitance at D4 costs phase margin.
+
+Wake-up
+-------
+
+The first channel settled in 2.5 to 3.3 us at tt. Node B rested at VDD in power-down and had
+to move to a level that depends on IX (0.25 V at 100 uA to 2.2 V at 2 uA at ss_cold), at the
+rate I10/Cc that the Miller capacitor allows, while X ran to the rail. The fixes below,
+taken together, give 1.82 us at ss_cold and 1.41 us at tt (wakeup bench).
+
+B starts at the wrong level
+   Until the conveyor is released, B is joined to the drain of a half-size replica of M6 and
+   RS6 (M6R, RS6R) that carries half the current of the X clamp, which is IX + IB. B therefore
+   starts near its operating level for the IX that flows. A1 is held at nb, the VGS of a unit
+   mirror device at 5 uA, which is its own operating level, so Cc is charged right too.
+
+X far from Y at release
+   The first X clamp, an NMOS diode to VSS, held X near 0.6 to 0.8 V, so at VY = 2.0 V X had
+   to slew 1.3 V. The clamp is now a PMOS (MXP) whose gate follows Y less a VGS (MYF), so X
+   rests within about 0.2 V of Y.
+
+Slewing through Cc
+   A booster drives A1 while X is more than about 0.15 V from Y: an NMOS pair (MNA1, MNA2)
+   pushes A1 up while X is above Y, a PMOS pair (MA1, MA2) pulls it down while X is below.
+   Each pair works only on the side where X gives it headroom. A first version used one
+   PMOS pair for both sides, and at VY = 2.0 V and 3.0 V its tail had no room, so the push
+   never came. Without a limit the push wound A1 up to 2.9 V, so MLU stops it a threshold
+   below vpc.
+
+Release before the local currents
+   RDY comes from the reference while the conveyor's own bias nodes are still charging their
+   gates; at one point ib_tail had no current when the clamps let go. The release is RDY
+   delayed by an inverter whose fall is starved by a copy of the tail current (MRK, CRD),
+   and the cascode biases run at 10 uA so that their gates charge in about 0.1 us. The
+   booster tail was first switched at its gate, and the charge of its 200 um2 gate pulled
+   ib_tail to VDD at the moment of release; the booster is now held off at its outputs.
+
+Clamp and replica leaking after release
+   After release the follower's node ys floated, so MXPM kept a few uA flowing from X into
+   its diode and OUT drifted by 2 % over several microseconds. ys is now pulled to VDD after
+   release (MYU).
+
+PMOS switch that did not close
+   The PMOS half of the switch between B and the replica had its bulk at VDD and passed
+   nothing at 1.1 V because of body effect. The switches are now NMOS and PMOS pairs, the
+   PMOS with its bulk at its source.
+
+Supply current and simulation
+-----------------------------
+
+236 uA drawn while disabled
+   B rests low in power-down so that the replica lifts it at wake-up, which turned M6 fully
+   on into the C clamp. MS6 now cuts RS6 from VDD while disabled; the disabled current is
+   0.011 uA at ff_hot, 95 C (idd_off bench).
+
+Operating points that did not converge
+   The ready latch of the reference and its start-up circuit allow more than one state, and
+   at some points Newton's method, gmin stepping and source stepping all failed. The static
+   benches now take the operating point from a 10 us transient from power-up (``optran 0 0 0
+   5n 10u 0``), which is the state the channel reaches after wake-up. signoff notes that these
+   operating points came from the transient fallback; that is by design here. Nodes that
+   float in power-down get 1 TOhm to ground (``rshunt``), at most 3.6 pA a node.
+
+Start-up bench stalled on the 1 ms ramp
+   ngspice's step control failed where the ready latch flips, near 1.5 V of supply. The
+   start-up bench alone uses a 1 GOhm shunt on every node, at most 3.6 nA a node.
