@@ -51,6 +51,12 @@ to move to a level that depends on IX (0.25 V at 100 uA to 2.2 V at 2 uA at ss_c
 rate I10/Cc that the Miller capacitor allows, while X ran to the rail. The fixes below,
 taken together, give 1.82 us at ss_cold and 1.41 us at tt (wakeup bench).
 
+.. figure:: wakeup_ss_cold.png
+
+   Wake-up at ss_cold, IX = 2 uA, VY = 2.0 V, from the wakeup bench on the schematic (``make
+   plots``). A1 and B start near their levels, X moves little at release, and ZO, pushed to VDD
+   while M9 is off, recovers on IX alone by about 1.2 us.
+
 B starts at the wrong level
    Until the conveyor is released, B is joined to the drain of a half-size replica of M6 and
    RS6 (M6R, RS6R) that carries half the current of the X clamp, which is IX + IB. B therefore

@@ -1,0 +1,103 @@
+# Biltrac
+
+Biltrac is a monitor-photodiode current-sense channel for the burst-mode laser transmitter of an
+access-network chip, on IHP SG13G2 with sg13_hv devices, 3.0 to 3.6 V and -40 to 95 C. A class-A
+second-generation current conveyor (CCII+) with adaptive offset cancellation holds the photodiode
+anode X at VY and conveys its current IX (2 to 100 uA) to a Z mirror. The mirror copies it into a
+10 kOhm rppd, and a two-stage Miller buffer hands OUT = IX x 10 kOhm to a 2 pF ADC sampling
+capacitor. From enable, OUT settles within 1 % in at most 2.5 us, so the laser's power-control loop
+can sample every burst.
+
+```
+  EN --> biltrac_bias: beta multiplier, start-up, ENB, RDY --5 uA copies--> every block
+  Y --10k--> biltrac_ccii --ZO/ZI--> biltrac_zmirror --S--> biltrac_buffer --> OUT --|| 2 pF
+  X <-- photodiode, 2 to 100 uA, 5 pF        rppd 10 kOhm at S       OUT = IX x 10 kOhm
+```
+
+The conveyor keeps the plan's loop: a PMOS pair, an NMOS mirror, M5 with Cc and Rz across it,
+and the degenerated M6 driving equal NMOS copies into X and ZO. M14 and M15 copy the mirror
+current back to M5 through M11, so the pair's drains balance whatever IX and VY. For its wake-up
+it adds a replica of the second stage that starts B at its level for the IX that flows, an X
+clamp that holds X near Y until the bias is up, and a slew booster that drives A1 while X is far
+from Y. The design and its failures are described in `doc/design_notes.rst`, the review in
+`doc/design_review.rst`.
+
+## Results
+
+From `signoff run signoff/biltrac.toml` on commit b3fd234, 2026-12-25, verdict SIGNOFF OPEN. Every
+figure is from the schematic netlists of the four cells; no layout exists yet, so no figure is from
+an extracted core, and none is from the model, which is not built. The worst value over the
+corners tt, ss_cold and ff_hot and the points that the row names is given.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| wakeup | at most 2.5 us | 1.82 us | ss_cold, IX 2 uA, VY 2.0 V |
+| offset_sys | at most 0.5 mV | 0.060 mV | ss_cold, IX 100 uA, VY 0.8 V |
+| offset_sigma | at most 2.5 mV | 2.25 mV | tt, 50 samples |
+| offset_sigma_stretch | at most 1 mV (stretch) | 2.25 mV, missed | tt, 50 samples |
+| gain_error | at most 1 % | 0.83 % | ff_hot, IX 2 uA, VY 0.8 V |
+| rx | at most 10 Ohm | 2.02 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
+| rx_stretch | at most 1 Ohm (stretch) | 2.02 Ohm, missed | ss_cold, IX 100 uA, VY 0.8 V |
+| pm_loop | at least 55 deg | 57.8 deg | ff_hot, IX 2 uA, VY 2.0 V |
+| pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
+| idd_on | at most 1.0 mA | 0.579 mA | tt, IX 100 uA |
+| idd_off | at most 2 uA | 0.011 uA | ff_hot, 95 C |
+| startup | 1 | 1 | every corner, 1 us and 1 ms ramps |
+| transfer_tt | at most 3 % | 0.13 % | tt |
+| transfer_lin | at most 3 % | 0.24 % | ff_hot |
+| drain_balance | at most 20 mV | 10.3 mV | ss_cold, IX 100 uA, VY 0.8 V |
+| cancel_match | at most 20 mV | 1.75 mV | ff_hot, IX 100 uA, VY 2.0 V |
+| model_agreement, wakeup_model | | not measured | the model is not built |
+
+What is not built or not met stands in `signoff/pending`, which `make test` prints: the drawn
+core and its configuration of kind analog, the model and its bench, the layout and model faults,
+the datasheet, the second full-scale range, the project's own measurement of two layout rules, and
+the runs at the crossings of the ranges. Only SIGNOFF PASS is signed off, and this is not.
+
+## Use
+
+```
+mkdir -p ~/.xschem && python3 -m pip install pytest numpy
+make test
+```
+
+The first line sets up what the tests need beside the tools below. `make test` netlists the
+schematics, runs the measurement tests and `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`; it takes about five minutes on eight cores. `make` netlists and prints the
+wake-up at tt. `make plots` redraws `doc/wakeup_ss_cold.png` and needs matplotlib. `bash .ci/run` does
+all of it from a clean clone, as CI does.
+
+Tools:
+
+- signoff, the project's sign-off command (`signoff help`). Its last line is the verdict, and only
+  SIGNOFF PASS is signed off.
+- ngspice 45, with the kit's OSDI models.
+- xschem 3.4, run with the kit's xschemrc.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
+- GNU make, patch, and Python 3 with NumPy and pytest.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 3.0 to 3.6 V | one supply |
+| EN | input | 0 or VDD | high enables; a core-voltage source needs a level shifter outside the IP |
+| Y | input | 0.8 to 2.0 V | the voltage that X follows, fed through 10 kOhm |
+| X | input/output | VY | photodiode anode, 2 to 100 uA into X, 5 pF |
+| OUT | output | 0.02 to 1.0 V | IX x 10 kOhm into 2 pF |
+
+`biltrac_open` in `spice/biltrac.spice` brings out the joints X/XS, ZO/ZI and OUT/FB as two pins each,
+for the benches that break a loop or measure IZ; `biltrac` joins them.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| `xschem/src/` | each cell's device list with the reason for every size, the source of its schematic |
+| `xschem/` | schematics and symbols, generated by `xschem/draw.py` from the device lists |
+| `spice/` | the hand-written top level |
+| `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their tables into figures |
+| `benches/blocks/` | block testbenches, run by hand |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurements, their inputs, and the planted fault |
+| `doc/` | design notes, design review and plots |
