@@ -1,9 +1,5 @@
 Biltrac output buffer loop gain, two injections at the OUT to FB joint
-.include ../spice/biltrac.spice
-.include ../build/spice/biltrac_bias.spice
-.include ../build/spice/biltrac_ccii.spice
-.include ../build/spice/biltrac_zmirror.spice
-.include ../build/spice/biltrac_buffer.spice
+.include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6
 
 vdd vdd 0 {vdd}

@@ -1,9 +1,5 @@
 Biltrac reference start-up on a supply ramp, then on enable
-.include ../spice/biltrac.spice
-.include ../build/spice/biltrac_bias.spice
-.include ../build/spice/biltrac_ccii.spice
-.include ../build/spice/biltrac_zmirror.spice
-.include ../build/spice/biltrac_buffer.spice
+.include cells.inc
 .param vdd=3.3 vy=1.4 ix=100e-6 ramp_us=1
 .param ramp={ramp_us*1u} toff={ramp+10u} ton={toff+10u} tend={ton+10u}
 

@@ -1,9 +1,5 @@
 Biltrac wake-up from power-down
-.include ../spice/biltrac.spice
-.include ../build/spice/biltrac_bias.spice
-.include ../build/spice/biltrac_ccii.spice
-.include ../build/spice/biltrac_zmirror.spice
-.include ../build/spice/biltrac_buffer.spice
+.include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6 ten=200n
 
 vdd vdd 0 {vdd}
