@@ -36,6 +36,17 @@ IZ/IX error of 1.05 % at IX = 2 uA, VY = 0.8 V
    follower MZF, holds M12c's drain at the level that M13c sees. The worst error is now
    0.83 % at ff_hot, IX = 2 uA, VY = 0.8 V (zgain bench).
 
+IZ/IX error at ff, 95 C and 3.0 V
+   This crossing lies inside the specified ranges but outside the three sign-off corners, and
+   ``make crossings`` shows 7.1 % at IX = 2 uA. ZO is again only 0.45 V below VDD, so M13c and
+   M12c work at the edge of saturation, where the 60 mV by which the follower MZF misses the
+   VSG of M12cc moves M12 against M13. Three attempts are recorded. M12 and M13 at L = 4 um
+   took ff_hot from 3.96 to 3.02 % and were dropped for their load on ib_out. The second
+   cascode M12cc with its follower, which stands now, gives 0.83 % at 3.6 V and 7.1 % at 3.0 V.
+   MZF narrowed four times to cancel the follower's offset gave 0.89 % at 3.0 V but 2.98 % at
+   3.6 V, and was reverted. The remedy is more room above ZO, which the Z mirror's diode sets;
+   the case stays listed in ``signoff/pending``.
+
 Offset sigma of 5.6 mV
    A 20 kOhm source resistor on each pair device cut gm1 four times, to shrink Cc and its
    slewing. The mirror's mismatch current is referred to the input through gm1, so its share
