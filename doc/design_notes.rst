@@ -100,6 +100,13 @@ Clamp and replica leaking after release
    its diode and OUT drifted by 2 % over several microseconds. ys is now pulled to VDD after
    release (MYU).
 
+No ZO clamp
+   The plan clamps ZO within 0.2 V of its level while M9 is off. ZO's level is set by the Z
+   mirror's diode and moves by 0.3 V with IZ and by 0.7 V with the corners, so a fixed clamp
+   suits neither end, as with B. The Z mirror instead pulls its cascode gates near their level
+   at wake-up, and ZO, which M13 pushes to VDD while M9 is off, recovers on IX within the
+   wake-up limit (see the figure). No clamp is drawn.
+
 PMOS switch that did not close
    The PMOS half of the switch between B and the replica had its bulk at VDD and passed
    nothing at 1.1 V because of body effect. The switches are now NMOS and PMOS pairs, the
