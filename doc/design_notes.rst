@@ -18,8 +18,9 @@ Loop stuck at the rail at ss_cold, IX = 100 uA
 Phase margin of 35 to 41 degrees
    The first Rz put the zero above the crossover. With Rz raised the margin was still 50
    degrees at IX = 2 uA, set by the pole at node C, where nine units of M7 hang on a diode
-   carrying (IB + IX)/4. N = 1 raises that pole three times, and the margin came to 60 to 65
-   degrees at every corner (loop bench).
+   carrying (IB + IX)/4. N = 1 raises that pole three times. With the later changes to the
+   pair and Cc the margin is 57.8 to 66.9 degrees over the corners, least at ff_hot with
+   IX = 2 uA (loop bench).
 
 Cancellation drains 200 mV apart at ff_hot
    The PMOS cascode bias, one narrow diode, fell to VDD - 1.7 V at ff_hot and pushed the
@@ -91,7 +92,8 @@ Release before the local currents
    RDY comes from the reference while the conveyor's own bias nodes are still charging their
    gates; at one point ib_tail had no current when the clamps let go. The release is RDY
    delayed by an inverter whose fall is starved by a copy of the tail current (MRK, CRD),
-   and the cascode biases run at 10 uA so that their gates charge in about 0.1 us. The
+   and the cascode biases run at 10 uA so that their gates charge in some 0.15 us by
+   estimate (1.5 pF by 1.1 V at 10 uA). The
    booster tail was first switched at its gate, and the charge of its 200 um2 gate pulled
    ib_tail to VDD at the moment of release; the booster is now held off at its outputs.
 
