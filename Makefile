@@ -1,5 +1,5 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS := biltrac_bias biltrac_ccii biltrac_zmirror biltrac_buffer
+CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

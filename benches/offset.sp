@@ -21,7 +21,7 @@ set num_threads=1
 optran 0 0 0 5n 10u 0
 op
 let offset_mv = abs(v(x) - v(y)) * 1e3
-let balance_mv = abs(v(xdut.xopen.xccii.a1) - v(xdut.xopen.xccii.d4)) * 1e3
+let balance_mv = abs(v(xdut.xopen.a1) - v(xdut.xopen.xccii.d4)) * 1e3
 let cancel_mv = abs(v(xdut.xopen.xccii.p11) - v(xdut.xopen.xccii.p15)) * 1e3
 print offset_mv balance_mv cancel_mv
 .endc

@@ -13,11 +13,11 @@ cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
 .option method=gear reltol=1e-4 rshunt=1e12
-.save v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.xccii.a1) v(xdut.xopen.xccii.b) v(xdut.xopen.xccii.c)
+.save v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
 .control
 set num_threads=1
 tran 2n 8u 0 4n
 wrdata wakeup.txt v(out)
-wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.xccii.a1) v(xdut.xopen.xccii.b) v(xdut.xopen.xccii.c)
+wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
 .endc
 .end
