@@ -27,6 +27,21 @@ def read_table(path, columns):
     return data
 
 
+def read_value(path):
+    """A file that holds one number."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    words = path.read_text().split()
+    try:
+        value = float(words[0]) if len(words) == 1 else math.nan
+    except ValueError:
+        value = math.nan
+    if not math.isfinite(value):
+        raise MeasureError(f"{path}: not one number")
+    return value
+
+
 def complex_table(path, vectors):
     """Frequency and the complex vectors of an .ac wrdata table (wrdata repeats the frequency before each)."""
     data = read_table(path, 3 * vectors)
@@ -64,12 +79,19 @@ def phase_margin(frequency, gain):
     index = below[0]
     phase = numpy.degrees(numpy.unwrap(numpy.angle(gain)))
     phase -= 360 * round(phase[0] / 360)
+    # poles only take phase away, so a negative-feedback loop starts between 0 and -180 degrees
+    if not -180 < phase[0] <= 5:
+        raise MeasureError(f"the loop gain's phase is {phase[0]:.1f} deg at {frequency[0]:.3g} Hz, so the loop is not"
+                           " negative feedback there")
     # interpolate in log frequency and dB between the two points around the crossing
     low, high = index - 1, index
     span = math.log10(magnitude[high]) - math.log10(magnitude[low])
     share = -math.log10(magnitude[low]) / span
     crossover = 10 ** (math.log10(frequency[low]) + share * (math.log10(frequency[high]) - math.log10(frequency[low])))
-    return 180 + phase[low] + share * (phase[high] - phase[low]), crossover
+    margin = 180 + phase[low] + share * (phase[high] - phase[low])
+    if not 0 < margin < 180:
+        raise MeasureError(f"a phase margin of {margin:.1f} deg at {crossover:.3g} Hz lies outside 0 to 180 deg")
+    return margin, crossover
 
 
 def settling_time(time, value, start, band, tail=0.05):
@@ -112,21 +134,33 @@ def transfer_errors(currents, outputs, resistance=10e3, reference=50e-6):
     return abs(error), abs(linearity)
 
 
-def started(time, current, windows, share=0.9):
-    """1 if the current reaches the share of its final value within every window (start, end), else 0."""
+def started(time, current, windows, within, share=0.9):
+    """1 if the current reaches the share of its final value within the time given from the opening of every window
+    (start, end), else 0."""
     time, current = numpy.asarray(time, float), numpy.asarray(current, float)
     if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("the transient needs rising times")
+    if within <= 0:
+        raise MeasureError("the start-up time allowed must be positive")
     final = current[-1]
     if final <= 0:
         return 0
     for start, end in windows:
         if not time[0] <= start < end <= time[-1]:
             raise MeasureError(f"the window {start:g} to {end:g} s lies outside the run")
-        inside = (time >= start) & (time <= end)
+        inside = (time >= start) & (time <= min(end, start + within))
         if not numpy.any(current[inside] >= share * final):
             return 0
     return 1
+
+
+def largest_while(value, flag, threshold):
+    """The largest value over the samples where the flag is at or above the threshold."""
+    value, flag = numpy.asarray(value, float), numpy.asarray(flag, float)
+    raised = flag >= threshold
+    if not numpy.any(raised):
+        raise MeasureError("the flag never rises")
+    return value[raised].max()
 
 
 def enabled_windows(time, enable, supply, share=0.9):
@@ -173,14 +207,20 @@ def main(arguments):
             error, linearity = transfer_errors(data[:, 0], data[:, 1])
             emit("err_pct", error)
             emit("lin_pct", linearity)
-        elif command == "startup" and len(arguments) == 2:
-            data = read_table(arguments[1], 6)
-            windows = enabled_windows(data[:, 0], data[:, 3], data[:, 5])
-            emit("started", started(data[:, 0], data[:, 1], windows))
+        elif command == "startup" and len(arguments) == 4:
+            data = read_table(arguments[1], 12)
+            time, current, enable, supply, x, out, ready = data[:, 0], *data[:, 1::2].T
+            static = read_value(arguments[2])
+            windows = enabled_windows(time, enable, supply)
+            emit("started", started(time, current, windows, float(arguments[3]) * 1e-6))
             emit("windows", len(windows))
+            emit("x_over_vdd_mv", largest_while(x - supply, ready, 0.5 * supply[-1]) * 1e3)
+            if static <= 0:
+                raise MeasureError(f"the static output is {static:g} V")
+            emit("out_end_pct", 100 * abs(out[-1] / static - 1))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
-                               " | transfer TABLE | startup TABLE")
+                               " | transfer TABLE | startup TABLE STATIC_TABLE WITHIN_US")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -69,6 +69,34 @@ def test_swapped_voltage_columns_do_not_pass_for_a_loop(tmp_path):
         measure.phase_margin(*measure.loop_gain(tmp_path / "swapped.txt", tmp_path / "current.txt"))
 
 
+def test_positive_feedback_is_no_margin(tmp_path):
+    # the same two-pole loop with its sign turned: 180 degrees at low frequency
+    frequency = numpy.logspace(3, 9, 241)
+    s = 2j * math.pi * frequency
+    loop = -1e4 / ((1 + s / (2 * math.pi * 1e3)) * (1 + s / (2 * math.pi * 10e6)))
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        measure.phase_margin(frequency, loop)
+
+
+def test_margin_outside_zero_to_180_fails():
+    # three poles at 1 MHz with a gain of 100: the phase passes -180 degrees well before the crossing
+    frequency = numpy.logspace(3, 9, 241)
+    s = 2j * math.pi * frequency
+    loop = 100 / (1 + s / (2 * math.pi * 1e6)) ** 3
+    with pytest.raises(measure.MeasureError, match="outside 0 to 180"):
+        measure.phase_margin(frequency, loop)
+
+
+def test_margin_of_the_same_loop_with_less_gain_is_positive():
+    frequency = numpy.logspace(3, 9, 241)
+    s = 2j * math.pi * frequency
+    loop = 2 / (1 + s / (2 * math.pi * 1e6)) ** 3
+    margin, crossover = measure.phase_margin(frequency, loop)
+    # |T| = 1 where (f/1 MHz)^2 = 2^(2/3) - 1, about 0.766 MHz, where three poles take 112.5 degrees
+    assert crossover == pytest.approx(0.766e6, rel=0.02)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(0.766)), abs=0.5)
+
+
 def test_margin_needs_a_crossing():
     frequency = numpy.logspace(3, 6, 31)
     with pytest.raises(measure.MeasureError):
@@ -157,13 +185,71 @@ def test_worst_keeps_the_sign_and_takes_either_order():
 def test_start_up_in_every_window():
     time = numpy.linspace(0, 30e-6, 3001)
     current = numpy.where((time > 2e-6) & (time < 10e-6) | (time > 20e-6), 5e-6, 0.0)
-    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 1
+    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 1
     stuck = numpy.where(time > 20e-6, 5e-6, 0.0)
-    assert measure.started(time, stuck, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 0
+    assert measure.started(time, stuck, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 0
     low = numpy.where(time > 20e-6, 5e-6, 4e-6)
-    assert measure.started(time, low, [(1e-6, 10e-6), (15e-6, 30e-6)]) == 0
+    assert measure.started(time, low, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 0
     with pytest.raises(measure.MeasureError):
-        measure.started(time, current, [(1e-6, 40e-6)])
+        measure.started(time, current, [(1e-6, 40e-6)], 10e-6)
+
+
+def test_a_late_start_is_no_start():
+    # 1 us after the first window opens and 5 us after the second, against 2 us allowed
+    time = numpy.linspace(0, 30e-6, 3001)
+    current = numpy.where((time > 2e-6) & (time < 10e-6) | (time > 20e-6), 5e-6, 0.0)
+    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 2e-6) == 0
+    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 2e-6) == 1
+    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 0.5e-6) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.started(time, current, [(1e-6, 10e-6)], 0)
+
+
+def test_largest_value_while_the_flag_is_high():
+    value = numpy.array([5.0, 1.0, -2.0, 3.0, 9.0])
+    flag = numpy.array([0.0, 3.3, 3.3, 3.3, 0.0])
+    assert measure.largest_while(value, flag, 1.65) == 3.0
+    assert measure.largest_while(value[::-1], flag[::-1], 1.65) == 3.0
+    assert measure.largest_while(-value, flag, 1.65) == 2.0
+    with pytest.raises(measure.MeasureError):
+        measure.largest_while(value, numpy.zeros(5), 1.65)
+
+
+def test_one_value_file(tmp_path):
+    good = tmp_path / "static.txt"
+    good.write_text("0.99884\n")
+    assert measure.read_value(good) == pytest.approx(0.99884)
+    for text in ["", "0.9 1.0\n", "nan\n", "out = 0.9\n"]:
+        good.write_text(text)
+        with pytest.raises(measure.MeasureError):
+            measure.read_value(good)
+    with pytest.raises(measure.MeasureError):
+        measure.read_value(tmp_path / "absent.txt")
+
+
+def test_startup_command_line(tmp_path, capsys):
+    # supply up at 1 us, enable low from 10 to 15 us, reference 0.2 us late each time, X 1 V below VDD while ready
+    time = numpy.linspace(0, 30e-6, 3001)
+    supply = numpy.clip(time / 1e-6, 0, 1) * 3.3
+    enable = numpy.where((time > 10e-6) & (time < 15e-6), 0.0, supply)
+    on = (time > 1.2e-6) & (time < 10e-6) | (time > 15.2e-6)
+    current = numpy.where(on, 5e-6, 0.0)
+    ready = numpy.where(on, supply, 0.0)
+    x = numpy.where(on, supply - 1.0, supply + 0.5)
+    out = numpy.where(on, 0.98, 0.0)
+    numpy.savetxt(tmp_path / "startup.txt", numpy.column_stack(
+        [column for vector in (current, enable, supply, x, out, ready) for column in (time, vector)]))
+    (tmp_path / "static.txt").write_text("1.0\n")
+    arguments = ["startup", str(tmp_path / "startup.txt"), str(tmp_path / "static.txt")]
+    assert measure.main(arguments + ["0.5"]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert lines[0] == "started = 1" and lines[1] == "windows = 2"
+    assert float(lines[2].split("=")[1]) == pytest.approx(-1000, abs=1)
+    assert float(lines[3].split("=")[1]) == pytest.approx(2.0, abs=1e-6)
+    assert measure.main(arguments + ["0.1"]) == 0
+    assert capsys.readouterr().out.startswith("started = 0")
+    (tmp_path / "static.txt").write_text("garbled\n")
+    assert measure.main(arguments + ["0.5"]) == 1
 
 
 def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
