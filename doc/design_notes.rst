@@ -51,9 +51,49 @@ IZ/IX error at ff, 95 C and 3.0 V
 Offset sigma of 5.6 mV
    A 20 kOhm source resistor on each pair device cut gm1 four times, to shrink Cc and its
    slewing. The mirror's mismatch current is referred to the input through gm1, so its share
-   grew four times. The resistors are now 3.3 kOhm, Cc 6 pF and Rz 29 kOhm, and the sigma is
-   2.25 mV over 50 samples (mismatch bench). The stretch row of 1 mV is missed; it needs a
-   larger mirror, whose capacitance at D4 costs phase margin.
+   grew four times. The resistors are now 3.3 kOhm.
+
+Offset sigma of 2.25 mV against the 1 mV stretch row
+   A run that shifted one gate at a time by 1 mV (offset bench, tt, IX 20 uA, VY 1.4 V) showed
+   that the mirror M3/M4 dominates: it reaches the input through gm3/Gm1 = 0.92, so its two
+   24 um2 devices gave 1.86 mV of the 2.25 mV, the pair 0.64 mV and the cancellation branch
+   under 0.01 mV. Three sizings were run (mismatch bench, tt, 50 samples):
+
+   #. Pair 200 um2 with 1 kOhm source resistors, mirror units 24u/4u: 0.95 mV, but pm_loop
+      fell to 46 degrees at ff_hot, because Gm1 rose by half and the mirror pole fell.
+   #. The same with the mirror at 24u/3u, Cc 15 pF and Rz 21 kOhm: 1.12 mV and 61 degrees,
+      but wake-up at IX = 2 uA grew to 3.8 us. The mirror's new density put A1's operating
+      level 0.1 V under nb, where it is held until release, so M5 drew 60 uA against the B
+      precharge, and 15 pF took the replica 0.4 us to charge.
+   #. Pair 160 um2 with 3.3 kOhm, mirror units 18u/3u (the density of MB6, so A1 is held at
+      its own level), Cc 7.4 pF and Rz 34 kOhm: 1.49 mV over the 49 samples that ran, with
+      pm_loop at least 60.7 degrees over the corners. This sizing stands.
+
+   The stretch row stays missed. Its limit needs the mirror's area and gm1 to grow together,
+   and each step costs phase margin or Cc, which wake-up pays for. ``make mismatch`` records
+   300 samples at three points in ``runs/mismatch.md``.
+
+Loop lost at IX = 120 uA
+   At ss_cold the loop let X go at 115 uA (X at 2.9 V, OUT stuck at 1.22 V). B reached VSS,
+   and M6 (80u/1u) needed 1.6 V of VSG at 135 uA on top of 1.3 V across RS6. M6 is now 100u
+   at 0.6 um, and RS6 7.8 kOhm. The loop holds X within 0.04 mV of Y at 120 uA at tt,
+   ss_cold, ff_hot and fs_hot_low (offset bench at IX = 120 uA, the overrange row). From a
+   2 us pulse of 150 uA back to 20 uA, OUT settles within 1 % in 0.65 us at tt and 1.58 us
+   at ss_cold (recovery bench, ``runs/recovery.toml``).
+
+Phase margin of 57.8 degrees at ff_hot
+   The extracted core adds some 50 fF to each inner node, about 0.9 degrees, so the
+   schematic is held to 60 degrees. With the larger pair and mirror and the stronger M6 the
+   margin fell to 49.5 degrees. M7, M8, M9 and their cascodes became 64u/1u (same density,
+   less gate at node C), and Cc 7.4 pF with Rz 34 kOhm moved the zero lower against a
+   crossover of 4.2 to 5.8 MHz. The margin is now 60.7 to 66.8 degrees at tt, ss_cold,
+   ff_hot and fs_hot_low (loop bench).
+
+Margin of 418 degrees
+   At sf_cold_low the slew booster held the loop in another state, and the loop gain's phase
+   at 1 kHz was +97 degrees. The measurement took 180 degrees plus the phase at the crossing
+   as a margin. It now fails where the phase at its lowest frequency lies outside 0 to -180
+   degrees, which no negative-feedback loop does, or the margin outside 0 to 180 degrees.
 
 Wake-up
 -------

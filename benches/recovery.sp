@@ -1,0 +1,23 @@
+Biltrac recovery from an overrange current of 150 uA
+.include cells.inc
+.param vdd=3.3 vy=1.4 ix=20e-6 iover=150e-6
+
+vdd vdd 0 {vdd}
+ven en0 0 {vdd}
+ren en0 en 1k
+vyy yy 0 {vy}
+ry yy y 10k
+* a turn-on overshoot of 2 us with 10 ns edges, once the channel has woken
+iix 0 x pwl(0 {ix} 10u {ix} 10.01u {iover} 12u {iover} 12.01u {ix})
+cpd x 0 5p
+cout out 0 2p
+xdut vdd 0 en y x out biltrac
+
+.option method=gear reltol=1e-4 rshunt=1e12
+.control
+set num_threads=1
+tran 4n 20u 0 10n
+wrdata recovery.txt v(out)
+wrdata recovery_nodes.txt v(out) v(x) v(xdut.xopen.b)
+.endc
+.end
