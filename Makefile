@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics test plots crossings clean
+.PHONY: all netlist schematics layout test plots crossings clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlist
@@ -21,6 +21,15 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	cd xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x -o ../build/spice \
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
 	test -s $@
+
+# the drawn conveyor core, from the kit's PCells and the sizes in its netlist
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/biltrac_ccii.gds
+
+build/gds/biltrac_ccii.gds: layout/ccii_core.py build/spice/biltrac_ccii.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/ccii_core.py
 
 clean:
 	rm -rf build
