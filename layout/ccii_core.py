@@ -1,5 +1,5 @@
-import math
 import re
+from collections import namedtuple
 
 import pya
 
@@ -8,22 +8,24 @@ NETLIST = f"build/spice/{CELL}.spice"
 OUTPUT = f"build/gds/{CELL}.gds"
 
 # rows from the bottom up: name, well net (None on the substrate), tap net, parts from left to right
-# A device named n times is drawn as n equal segments. In the crossed pair, + and - take the larger
-# and smaller share when the fingers do not split evenly, which keeps both centroids in the middle.
+# A device named n times is drawn as n equal segments. Where the fingers do not split evenly, + and -
+# take the larger and smaller share; in the crossed pair this keeps both centroids in the middle.
+# Dummies are tied to the tap net of their row. In the pair that is its own well cs, because a
+# dummy on VDD would forward-bias its junctions into that well.
 ROWS = [
-    ("outputs", None, "VSS", ["dummy", "M8", "M9", "M7", "M7", "M9", "M8", "dummy"]),
-    ("output cascodes", None, "VSS", ["dummy", "M8c", "M9c", "M9cc", "M9c", "M8c", "dummy"]),
-    ("bias", None, "VSS", ["dummy", "MB6", "MB7", "MZK", "MZF", "MB5", "MN1", "MN2", "MN3", "dummy"]),
-    ("mirror", None, "VSS", ["dummy", "M5", "M3", "M5", "M4", "M5", "M14", "M5", "dummy"]),
+    ("outputs", None, "VSS", ["dummy", "M8+", "M9+", "M7+", "M7-", "M9-", "M8-", "dummy"]),
+    ("output cascodes", None, "VSS", ["dummy", "M8c+", "M9c+", "M9cc", "M9c-", "M8c-", "dummy"]),
+    ("mirror and bias", None, "VSS", ["dummy", "M5", "M3", "M5", "M4", "M5", "M14", "M5", "dummy",
+                                      "MB6", "MB7", "MZK", "MZF", "MB5", "MN1", "MN2", "MN3", "dummy"]),
     ("pair lower", "cs", "cs", ["dummy", "M2+", "M1-", "M1+", "M2-", "dummy"]),
     ("pair upper", "cs", "cs", ["dummy", "M1+", "M2-", "M2+", "M1-", "dummy"]),
     ("pair resistors", None, None, ["R1", "R2", "R2", "R1"]),
-    ("cancellation cascodes", "VDD", "VDD", ["dummy", "M11c", "M11c", "M15c", "M11c", "M11c", "dummy"]),
     ("cancellation mirror", "VDD", "VDD", ["dummy", "M11", "M11", "M15", "M11", "M11", "dummy"]),
-    ("second stage", "VDD", "VDD", ["dummy", "M6", "MS6", "MB8A", "MP1", "MP2", "MP3", "dummy"]),
-    ("z cascodes", "VDD", "VDD", ["dummy", "M12c", "M13c", "M12cc", "MB8", "M13c", "M12c", "dummy"]),
-    ("z sources", "VDD", "VDD", ["dummy", "MB4", "M12", "M13", "MB2", "M13", "M12", "MFB", "dummy"]),
-    ("tail", "VDD", "VDD", ["dummy", "MB1", "M10", "MB3", "dummy"]),
+    ("cancellation cascodes and second stage", "VDD", "VDD", ["dummy", "M11c", "M11c", "M15c", "M11c", "M11c", "dummy",
+                                                             "M6", "MS6", "MB8A", "MP1", "MP2", "MP3", "dummy"]),
+    ("z cascodes and tail", "VDD", "VDD", ["dummy", "M12c+", "M13c+", "M12cc", "MB8", "M13c-", "M12c-", "dummy",
+                                          "MB1", "M10", "MB3", "dummy"]),
+    ("z sources", "VDD", "VDD", ["dummy", "MB4", "M12+", "M13+", "MB2", "M13-", "M12-", "MFB", "dummy"]),
     ("follower", "fz", "fz", ["MF"]),
     ("loop resistors", None, None, ["RZ", "RS6"]),
 ]
@@ -46,7 +48,7 @@ DEVICE_GAP = 0.6
 TRACK = 0.34
 RAIL = 0.6
 PITCH = 0.8
-SPINE = 0.38
+SPINE = 0.4
 SPINE_RAIL = 1.0
 SPINE_SPACE = 0.6
 ROW_SPACE = 1.5
@@ -80,6 +82,9 @@ def um(x):
     return f"{snap(x * 1e6):g}u"
 
 
+# a terminal of a drawn device: a strip or resistor head reached from above (up) or a gate bar from below
+Pin = namedtuple("Pin", "net x low high up width")
+
 
 # drawing helpers, each on a target cell
 
@@ -93,14 +98,14 @@ def square(cell, layer, x, y, size):
     rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
 
+# a straight wire whose ends reach half its width past the two points
 def segment(cell, layer, x1, y1, x2, y2, width):
-    """A straight wire, horizontal or vertical, whose ends reach half its width past the two points."""
     half = width / 2
     rect(cell, layer, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
 
 
+# a via stack from METALS[low] up to METALS[high], with a landing pad on every metal
 def via(cell, x, y, low, high):
-    """A via stack from METALS[low] up to METALS[high], with a landing pad on every metal."""
     pads = {0: 0.29, 4: 0.62, 5: 1.64}
     for level in range(low, high):
         cut, size = CUTS[level]
@@ -114,9 +119,8 @@ def label(cell, metal, text, x, y):
     cell.shapes(layer).insert(pya.DText(text, pya.DTrans(pya.DVector(snap(x), snap(y)))))
 
 
+# a kit PCell whose bounding box (or its shapes on the align layer) starts at x, its origin at height y
 def place(cell, pcell_name, params, x, y, align=None):
-    """A kit PCell whose bounding box (or its shapes on the align layer) starts at x, with its own origin
-    at height y; returns it and its offset."""
     device = layout.create_cell(pcell_name, "SG13_dev", params)
     edge = device.dbbox() if align is None else device.dbbox_per_layer(layout.layer(*LAYERS[align]))
     offset = snap(x - edge.left)
@@ -124,8 +128,8 @@ def place(cell, pcell_name, params, x, y, align=None):
     return device, offset
 
 
+# what a PCell drew on a layer, as boxes where it stands, from left to right
 def shapes_of(device, layer, x, y):
-    """The merged shapes that a PCell drew on a layer, as boxes moved to where it stands, left to right."""
     region = pya.Region(device.begin_shapes_rec(layout.layer(*LAYERS[layer])))
     boxes = [polygon.bbox().to_dtype(layout.dbu).moved(x, y) for polygon in region.each_merged()]
     return sorted(boxes, key=lambda box: (box.left, box.bottom))
@@ -160,8 +164,15 @@ def fingers_of(entry):
     return fingers // parts
 
 
+for name, size in devices.items():
+    if size["model"].startswith("sg13"):
+        entries = [entry for row in ROWS for entry in row[3] if entry.rstrip("+-") == name]
+        if sum(fingers_of(entry) for entry in entries) != size["ng"]:
+            raise SystemExit(f"{name}: its segments in the rows do not add up to {int(size['ng'])} fingers")
+
+
+# a MOS segment, its gates joined below by a contacted poly bar
 def mos(cell, kind, fingers, finger_width, length, x, nets):
-    """A MOS segment with its gates joined below by a contacted poly bar; returns its box and pins."""
     params = {"w": um(finger_width * fingers), "l": um(length), "ng": fingers}
     device, offset = place(cell, kind, params, x, 0)
     strips = shapes_of(device, "Metal1", offset, 0)
@@ -179,28 +190,26 @@ def mos(cell, kind, fingers, finger_width, length, x, nets):
         if net == gate and not joined:
             rect(cell, "Metal1", strip.left, -0.28, strip.right, strip.bottom)
             joined = True
-        pins.append((net, strip.center().x, strip.bottom, strip.top, True, strip.width()))
+        pins.append(Pin(net, strip.center().x, strip.bottom, strip.top, True, strip.width()))
     if not joined:
-        pins.append((gate, (left + right) / 2, -0.54, -0.28, False, 0.3))
+        pins.append(Pin(gate, (left + right) / 2, -0.54, -0.28, False, 0.3))
     return device.dbbox().moved(offset, 0), pins
 
 
+# an rppd standing on y = 0, folded by its PCell into series segments
 def resistor(cell, name, folds, length, x, ends):
-    """An rppd standing on y = 0, folded by its PCell into series segments; returns its box and end pins."""
     width = devices[name]["w"]
     params = {"w": um(width), "l": um(length), "b": 0, "ps": "0.18u", "NumberOfSegments": folds,
               "SegmentConnection": "Serial", "SegmentSpacing": um(width + 1.2e-6)}
     device, offset = place(cell, "rppd", params, x, 0)
     heads = [box for box in shapes_of(device, "Metal1", offset, 0) if box.width() < width * 1e6 + 0.5]
-    pins = []
-    for net, head in zip(ends, (heads[0], heads[-1])):
-        up = head.bottom > 0
-        pins.append((net, head.center().x, head.bottom, head.top, up, 0.3))
+    pins = [Pin(net, head.center().x, head.bottom, head.top, head.bottom > 0, 0.3)
+            for net, head in zip(ends, (heads[0], heads[-1]))]
     return device.dbbox().moved(offset, 0), pins
 
 
+# nets of the index-th of a resistor's segments in series, bottom end first
 def series_ends(name, index):
-    """The two nets of the index-th of a resistor's segments in series, bottom end first."""
     first, second = devices[name]["nets"][:2]
     nodes = [first] + [f"{name}_{step}" for step in range(1, counts[name])] + [second]
     return (nodes[index], nodes[index + 1]) if index % 2 == 0 else (nodes[index + 1], nodes[index])
@@ -211,8 +220,8 @@ def series_ends(name, index):
 drawn_segments = {}
 
 
+# one row in its own cell, the devices standing on y = 0
 def build_row(name, well, tap, entries):
-    """Draws one row in its own cell, base of the devices at y = 0; returns the cell and its tracks."""
     cell = layout.create_cell("row_" + name.replace(" ", "_"))
     boxes, pins, x = [], [], 0.0
     for index, entry in enumerate(entries):
@@ -245,33 +254,33 @@ def build_row(name, well, tap, entries):
     device_top = max(box.top for box in boxes)
 
     # tracks above for drains, sources and upper resistor ends, below for gates and lower ends
-    upper = list(dict.fromkeys(pin[0] for pin in pins if pin[4] and pin[0] != tap))
-    lower = list(dict.fromkeys(pin[0] for pin in pins if not pin[4]))
-    start = max([pin[2] for pin in pins if pin[4]], default=0) + 0.45
-    heights = {net: start + PITCH * index for index, net in enumerate(upper)}
-    bottom = min([pin[2] for pin in pins if not pin[4]], default=0) - 0.6
-    depths = {net: bottom - PITCH * index for index, net in enumerate(lower)}
+    upper = list(dict.fromkeys(pin.net for pin in pins if pin.up and pin.net != tap))
+    lower = list(dict.fromkeys(pin.net for pin in pins if not pin.up))
+    start = max([pin.low for pin in pins if pin.up], default=0) + 0.45
+    bottom = min([pin.low for pin in pins if not pin.up], default=0) - 0.6
+    heights = {(net, True): start + PITCH * index for index, net in enumerate(upper)}
+    heights |= {(net, False): bottom - PITCH * index for index, net in enumerate(lower)}
     tracks = []
-    for nets, region, up in ((heights, upper, True), (depths, lower, False)):
-        for net in region:
-            y = nets[net]
-            xs = [pin[1] for pin in pins if pin[0] == net and pin[4] == up]
-            for _, pin_x, low, high, _, width in (pin for pin in pins if pin[0] == net and pin[4] == up):
-                if not low + 0.145 <= y <= high - 0.145:
-                    rect(cell, "Metal1", pin_x - width / 2, high if up else low, pin_x + width / 2, y)
-                via(cell, pin_x, y, 0, 1)
-            segment(cell, "Metal2", min(xs), y, max(xs), y, TRACK)
-            tracks.append((net, y, min(xs) - TRACK / 2, max(xs) + TRACK / 2, TRACK))
+    for (net, up), y in heights.items():
+        reached = [pin for pin in pins if pin.net == net and pin.up == up]
+        for pin in reached:
+            if not pin.low + 0.145 <= y <= pin.high - 0.145:
+                rect(cell, "Metal1", pin.x - pin.width / 2, pin.high if up else pin.low, pin.x + pin.width / 2, y)
+            via(cell, pin.x, y, 0, 1)
+        xs = [pin.x for pin in reached]
+        segment(cell, "Metal2", min(xs), y, max(xs), y, TRACK)
+        tracks.append((net, y, min(xs) - TRACK / 2, max(xs) + TRACK / 2, TRACK))
 
     # tap along the top, which is also the rail of its net
     if tap:
-        pins_top = max([device_top] + [pin[3] for pin in pins if pin[4]] + [y + TRACK / 2 for y in heights.values()])
+        pins_top = max([device_top] + [pin.high for pin in pins if pin.up] + [heights[net, True] + TRACK / 2 for net in upper])
         tap_y = pins_top + (1.0 if well else 0.6)
         tap_kind = "ntap1" if well else "ptap1"
         device, offset = place(cell, tap_kind, {"w": um((right - left) * 1e-6), "l": "1u"}, left, tap_y, "Activ")
         metal = shapes_of(device, "Metal1", offset, tap_y)[0]
-        for _, pin_x, low, high, up, width in (pin for pin in pins if pin[0] == tap and pin[4]):
-            rect(cell, "Metal1", pin_x - width / 2, high, pin_x + width / 2, metal.bottom + 0.1)
+        for pin in pins:
+            if pin.net == tap and pin.up:
+                rect(cell, "Metal1", pin.x - pin.width / 2, pin.high, pin.x + pin.width / 2, metal.bottom + 0.1)
         rail_y = metal.center().y
         segment(cell, "Metal2", metal.left, rail_y, metal.right, rail_y, RAIL)
         steps = max(1, int((metal.width() - 1.0) // 3.0))
@@ -280,8 +289,6 @@ def build_row(name, well, tap, entries):
         tracks.append((tap, rail_y, metal.left, metal.right, RAIL))
         if well:
             rect(cell, "NWell", left, min(box.bottom for box in boxes), right, device.dbbox().top + tap_y)
-
-    if tap:
         rect(cell, "ThickGateOx", left, -0.9, right, device_top)
     return cell, tracks
 
