@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics layout test plots crossings clean
+.PHONY: all netlist schematics layout layout-plot test plots crossings clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlist
@@ -30,6 +30,10 @@ layout: build/gds/biltrac_ccii.gds
 build/gds/biltrac_ccii.gds: layout/ccii_core.py build/spice/biltrac_ccii.spice
 	@mkdir -p build/gds
 	$(KLAYOUT) -r layout/ccii_core.py
+
+# the picture of the drawn core, committed as doc/ccii_core.png
+layout-plot: build/gds/biltrac_ccii.gds
+	$(KLAYOUT) -r doc/plot_layout.py
 
 clean:
 	rm -rf build
