@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics test plots crossings mismatch clean
+.PHONY: all netlist schematics layout layout-plot test plots crossings mismatch clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlist
@@ -22,10 +22,23 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory' $*.sch
 	test -s $@
 
+# the drawn conveyor core, from the kit's PCells and the sizes in its netlist
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout: build/gds/biltrac_ccii.gds
+
+build/gds/biltrac_ccii.gds: layout/ccii_core.py build/spice/biltrac_ccii.spice
+	@mkdir -p build/gds
+	$(KLAYOUT) -r layout/ccii_core.py
+
+# the picture of the drawn core, committed as doc/ccii_core.png
+layout-plot: build/gds/biltrac_ccii.gds
+	$(KLAYOUT) -r doc/plot_layout.py
+
 clean:
 	rm -rf build
 
-test: netlist
+test: netlist layout
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
