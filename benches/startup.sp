@@ -18,11 +18,11 @@ xdut vdd 0 en y x out biltrac
 * on the slow ramp the step control stalls where the ready latch flips, unless every node has
 * 1 GOhm to ground, at most 3.6 nA a node
 .option method=gear reltol=1e-4 rshunt=1e9
-.save @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
+.save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1
 run
-let iref = @n.xdut.xopen.xccii.xmb1.nsg13_hv_pmos[ids]
+let iref = @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids]
 wrdata startup.txt iref v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 
 * the static state, with supply and enable held at their final levels from power-up

@@ -7,16 +7,13 @@ xwake VDD VSS EN ENB RDY Y X XS a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
 xzm VDD VSS EN ENB ZI ib_zm S biltrac_zmirror
 xbuf VDD VSS EN ENB S FB ib_buf OUT biltrac_buffer
 
-* estimated wire loads, 0.1 fF/um of metal 2 over the block distances
+* estimated wire loads, 0.1 fF/um of metal 2 over the block distances; the nets of the drawn
+* core (ib_tail, ib_out, X, ZO) carry its extracted wiring instead
 cw_enb ENB VSS 40f
 cw_rdy RDY VSS 20f
-cw_tail ib_tail VSS 20f
-cw_out ib_out VSS 20f
 cw_zm ib_zm VSS 30f
 cw_buf ib_buf VSS 40f
-cw_zo ZO VSS 30f
 cw_s S VSS 30f
-cw_x X VSS 20f
 .ends biltrac_open
 
 .subckt biltrac VDD VSS EN Y X OUT
