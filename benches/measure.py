@@ -134,16 +134,18 @@ def transfer_errors(currents, outputs, resistance=10e3, reference=50e-6):
     return abs(error), abs(linearity)
 
 
-def started(time, current, windows, within, share=0.9):
-    """1 if the current reaches the share of its final value within the time given from the opening of every window
-    (start, end), else 0."""
+def started(time, current, windows, within, least, share=0.9):
+    """1 if the current ends at least at the least current and reaches the share of its final value within the time
+    given from the opening of every window (start, end), else 0."""
     time, current = numpy.asarray(time, float), numpy.asarray(current, float)
     if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
         raise MeasureError("the transient needs rising times")
     if within <= 0:
         raise MeasureError("the start-up time allowed must be positive")
+    if least <= 0:
+        raise MeasureError("the least final current must be positive")
     final = current[-1]
-    if final <= 0:
+    if final < least:
         return 0
     for start, end in windows:
         if not time[0] <= start < end <= time[-1]:
@@ -207,20 +209,23 @@ def main(arguments):
             error, linearity = transfer_errors(data[:, 0], data[:, 1])
             emit("err_pct", error)
             emit("lin_pct", linearity)
-        elif command == "startup" and len(arguments) == 4:
+        elif command == "startup" and len(arguments) == 5:
             data = read_table(arguments[1], 12)
             time, current, enable, supply, x, out, ready = data[:, 0], *data[:, 1::2].T
             static = read_value(arguments[2])
             windows = enabled_windows(time, enable, supply)
-            emit("started", started(time, current, windows, float(arguments[3]) * 1e-6))
+            emit("started", started(time, current, windows, float(arguments[3]) * 1e-6, float(arguments[4]) * 1e-6))
             emit("windows", len(windows))
-            emit("x_over_vdd_mv", largest_while(x - supply, ready, 0.5 * supply[-1]) * 1e3)
+            if numpy.any(ready >= 0.5 * supply[-1]):
+                emit("x_over_vdd_mv", largest_while(x - supply, ready, 0.5 * supply[-1]) * 1e3)
+            else:
+                print("note: RDY never rose, so X has no level after RDY to compare with VDD")
             if static <= 0:
                 raise MeasureError(f"the static output is {static:g} V")
             emit("out_end_pct", 100 * abs(out[-1] / static - 1))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
-                               " | transfer TABLE | startup TABLE STATIC_TABLE WITHIN_US")
+                               " | transfer TABLE | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

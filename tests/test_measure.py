@@ -185,24 +185,34 @@ def test_worst_keeps_the_sign_and_takes_either_order():
 def test_start_up_in_every_window():
     time = numpy.linspace(0, 30e-6, 3001)
     current = numpy.where((time > 2e-6) & (time < 10e-6) | (time > 20e-6), 5e-6, 0.0)
-    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 1
+    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6, 1e-6) == 1
     stuck = numpy.where(time > 20e-6, 5e-6, 0.0)
-    assert measure.started(time, stuck, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 0
+    assert measure.started(time, stuck, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6, 1e-6) == 0
     low = numpy.where(time > 20e-6, 5e-6, 4e-6)
-    assert measure.started(time, low, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6) == 0
+    assert measure.started(time, low, [(1e-6, 10e-6), (15e-6, 30e-6)], 10e-6, 1e-6) == 0
     with pytest.raises(measure.MeasureError):
-        measure.started(time, current, [(1e-6, 40e-6)], 10e-6)
+        measure.started(time, current, [(1e-6, 40e-6)], 10e-6, 1e-6)
 
 
 def test_a_late_start_is_no_start():
     # 1 us after the first window opens and 5 us after the second, against 2 us allowed
     time = numpy.linspace(0, 30e-6, 3001)
     current = numpy.where((time > 2e-6) & (time < 10e-6) | (time > 20e-6), 5e-6, 0.0)
-    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 2e-6) == 0
-    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 2e-6) == 1
-    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 0.5e-6) == 0
+    assert measure.started(time, current, [(1e-6, 10e-6), (15e-6, 30e-6)], 2e-6, 1e-6) == 0
+    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 2e-6, 1e-6) == 1
+    assert measure.started(time, current, [(1e-6, 10e-6), (19e-6, 30e-6)], 0.5e-6, 1e-6) == 0
     with pytest.raises(measure.MeasureError):
-        measure.started(time, current, [(1e-6, 10e-6)], 0)
+        measure.started(time, current, [(1e-6, 10e-6)], 0, 1e-6)
+
+
+def test_a_reference_stuck_low_is_no_start():
+    # 1 pA of leakage reaches 90 % of its own final value at once, but not the least current
+    time = numpy.linspace(0, 30e-6, 3001)
+    leak = numpy.full_like(time, 1e-12)
+    assert measure.started(time, leak, [(1e-6, 10e-6)], 2e-6, 2.5e-6) == 0
+    assert measure.started(time, leak * 5e6, [(1e-6, 10e-6)], 2e-6, 2.5e-6) == 1
+    with pytest.raises(measure.MeasureError):
+        measure.started(time, leak, [(1e-6, 10e-6)], 2e-6, 0)
 
 
 def test_largest_value_while_the_flag_is_high():
@@ -241,15 +251,21 @@ def test_startup_command_line(tmp_path, capsys):
         [column for vector in (current, enable, supply, x, out, ready) for column in (time, vector)]))
     (tmp_path / "static.txt").write_text("1.0\n")
     arguments = ["startup", str(tmp_path / "startup.txt"), str(tmp_path / "static.txt")]
-    assert measure.main(arguments + ["0.5"]) == 0
+    assert measure.main(arguments + ["0.5", "2.5"]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert lines[0] == "started = 1" and lines[1] == "windows = 2"
     assert float(lines[2].split("=")[1]) == pytest.approx(-1000, abs=1)
     assert float(lines[3].split("=")[1]) == pytest.approx(2.0, abs=1e-6)
-    assert measure.main(arguments + ["0.1"]) == 0
+    assert measure.main(arguments + ["0.1", "2.5"]) == 0
     assert capsys.readouterr().out.startswith("started = 0")
+    # a reference that never starts: no RDY, so no level of X after it, and no start
+    numpy.savetxt(tmp_path / "startup.txt", numpy.column_stack(
+        [column for vector in (0 * current, enable, supply, x, out, 0 * ready) for column in (time, vector)]))
+    assert measure.main(arguments + ["0.5", "2.5"]) == 0
+    printed = capsys.readouterr().out
+    assert printed.startswith("started = 0") and "x_over_vdd_mv" not in printed and "RDY never rose" in printed
     (tmp_path / "static.txt").write_text("garbled\n")
-    assert measure.main(arguments + ["0.5"]) == 1
+    assert measure.main(arguments + ["0.5", "2.5"]) == 1
 
 
 def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
