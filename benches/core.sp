@@ -26,7 +26,7 @@ iizm ib_zm 0 5u
 xzm vdd 0 en enb zo ib_zm s biltrac_zmirror
 
 * the operating point is the end of a 10 us transient from power-up
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 optran 0 0 0 5n 10u 0

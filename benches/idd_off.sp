@@ -1,9 +1,9 @@
-Biltrac supply current, disabled
+Biltrac supply current and X, disabled after an enabled period
 .include cells.inc
-.param vdd=3.3 vy=1.4 ix=100e-6
+.param vdd=3.3 vy=1.4 ix=100e-6 ton=200n toff=8u
 
 vdd vdd 0 {vdd}
-ven en0 0 0
+ven en0 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0)
 ren en0 en 1k
 vyy yy 0 {vy}
 ry yy y 10k
@@ -12,12 +12,17 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-.option method=gear reltol=1e-4 rshunt=1e12
+* X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.save v(x) v(y) i(vdd)
 .control
 set num_threads=1
-tran 5n 6u 0 20n
-meas tran idd_avg avg i(vdd) from=5u to=6u
+tran 5n 40u 0 20n
+meas tran idd_avg avg i(vdd) from=35u to=40u
+meas tran vx_end find v(x) at=40u
+meas tran vy_end find v(y) at=40u
 let idd_ua = -idd_avg * 1e6
-print idd_ua
+let x_rest_mv = abs(vx_end - vy_end) * 1e3
+print idd_ua x_rest_mv vx_end
 .endc
 .end

@@ -17,7 +17,7 @@ xdut vdd 0 en y x xs zo zo out out biltrac_open
 
 * the operating point is the end of a 10 us transient from power-up, because the ready latch
 * and the start-up circuit leave Newton's method other states to find
-.option method=gear reltol=1e-4 rshunt=1e12
+.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 optran 0 0 0 5n 10u 0

@@ -17,7 +17,7 @@ xdut vdd 0 en y x out biltrac
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
 * on the slow ramp the step control stalls where the ready latch flips, unless every node has
 * 1 GOhm to ground, at most 3.6 nA a node
-.option method=gear reltol=1e-4 rshunt=1e9
+.option method=gear reltol=1e-4 rshunt=1e9 cshunt=1e-16
 .save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1
