@@ -15,9 +15,9 @@ xdut vdd 0 en y x out biltrac
 
 * the step follows the ramp, so a 1 ms ramp takes some thousand points
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
-* on the slow ramp the step control stalls where the ready latch flips, unless every node has
-* 1 GOhm to ground, at most 3.6 nA a node
-.option method=gear reltol=1e-4 rshunt=1e9 cshunt=1e-16
+* on the slow ramp the step control stalls near 1.5 V of supply, where the ready latch and the
+* release flip, unless every node has 100 MOhm to ground, at most 36 nA a node
+.option method=gear reltol=1e-4 rshunt=1e8 cshunt=1e-16
 .save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1

@@ -34,19 +34,26 @@ IZ/IX error of 1.05 % at IX = 2 uA, VY = 0.8 V
    follower MF, holds M9c's drain at the level that M8c sees. At ff_hot the PMOS side failed
    the same way (3 to 9 %), because ZO is only 0.45 V below VDD there and M13 and M12 work at
    the edge of saturation. The mirror image, M12cc with its gate at ZO lowered by the
-   follower MZF, holds M12c's drain at the level that M13c sees. The worst error is now
-   0.83 % at ff_hot, IX = 2 uA, VY = 0.8 V (zgain bench).
+   follower MZF, holds M12c's drain at the level that M13c sees.
 
-IZ/IX error at ff, 95 C and 3.0 V
-   This crossing lies inside the specified ranges but outside the three sign-off corners, and
-   ``make crossings`` shows 7.1 % at IX = 2 uA. ZO is again only 0.45 V below VDD, so M13c and
-   M12c work at the edge of saturation, where the 60 mV by which the follower MZF misses the
-   VSG of M12cc moves M12 against M13. Three attempts are recorded. M12 and M13 at L = 4 um
-   took ff_hot from 3.96 to 3.02 % and were dropped for their load on ib_out. The second
-   cascode M12cc with its follower, which stands now, gives 0.83 % at 3.6 V and 7.1 % at 3.0 V.
-   MZF narrowed four times to cancel the follower's offset gave 0.89 % at 3.0 V but 2.98 % at
-   3.6 V, and was reverted. The remedy is more room above ZO, which the Z mirror's diode sets;
-   the case stays listed in ``signoff/pending``.
+IZ/IX error of 12.9 % at fs, 95 C and 3.0 V
+   At IX = 2 uA the error reached 12.9 % at fs_hot_low and 7.1 % at ff, 95 C, 3.0 V, because
+   ZI = ZO sat only the VSG of the Z mirror's diode M1 (0.45 to 0.52 V) below VDD, too little
+   for M13 and M13c, and M12cc held M12c's drain 0.14 V above ZO, so both cascodes worked in
+   triode at different drain voltages. Earlier attempts (M12 and M13 at L = 4 um, MZF narrowed
+   four times) moved the error between corners without removing it. A standing current of
+   20 uA at tt (MS1) now flows through M1 beside IZ and is taken out again before M4 (MS2).
+   It holds VDD - ZO at 0.65 V or more at 2 uA when hot but lowers ZO by only 0.02 V at
+   100 uA, ss_cold, where M9cc keeps 0.15 V over saturation. M12c, M13c and M12cc are 80/1,
+   so the cascodes saturate in 0.18 V at 95 C. The worst error on the schematic is 0.24 %
+   (ff_hot, IX = 2 uA, VY = 0.8 V, zgain bench), and transfer_lin at most 0.20 %. The
+   random difference of MS1 and MS2 is 64 nA (one sigma, 40 samples), against 114 nA for
+   M12 and M13, so the untrimmed error of OUT at IX = 2 uA grows a little.
+
+Operating points lost with long standing-current sinks
+   With MS1, MS2 and MSD at L = 16 um every zgain point at tt failed in the transient
+   operating point, and at L = 12 um the 1 ms start-up ramp stalled at tt. L = 10 um runs
+   everywhere.
 
 Offset sigma of 5.6 mV
    A 20 kOhm source resistor on each pair device cut gm1 four times, to shrink Cc and its
@@ -154,6 +161,46 @@ PMOS switch that did not close
    nothing at 1.1 V because of body effect. The switches are now NMOS and PMOS pairs, the
    PMOS with its bulk at its source.
 
+X above VDD while disabled
+   After an enabled period MYU left the clamp gate ys at VDD, and when EN fell nothing pulled
+   it down, so MXP stayed off and X rose to 4.1 V at tt with the photodiode current flowing
+   into VDD. The old idd_off bench started from a disabled operating point and never saw it.
+   MYN now joins ys to Y while disabled, so X rests a VSG above Y (0.39 to 0.77 V above it at
+   95 C) with IX flowing to VSS and no path from VDD. The idd_off bench takes its state from
+   an enabled period followed by EN falling, and the x_rest row holds X within 1 V of Y.
+
+Slew booster on at balance at sf_cold_low
+   The PMOS tail MAT mirrored ib_tail at l = 0.4 um against the 1 um of its diode, while its
+   threshold MT2 mirrored nb, so the two moved apart at a skewed corner. At sf, -40 C and
+   3.0 V the booster pulled 1.4 uA from A1 and held X 22.5 mV from Y. MAT now has a diode of
+   its own at the same length, fed from nb, so tail and threshold follow one NMOS current.
+   offset_sys is at most 0.021 mV at all five corners (offset bench, extracted core).
+
+B precharged 0.6 V low
+   MXPM beside MXP, with the same gate and source, carries a third of IX + IB, not half, so
+   the replica worked at two thirds of its current. MXM is now 3/2 of MXN. The replica
+   follows M6 and RS6 at half the width and twice the resistance. Release also waits until a
+   copy of the pair's tail, with a fifth of its gate area on Y, conducts.
+
+Drawn core
+----------
+
+.. figure:: ccii_core.png
+
+   The drawn core biltrac_ccii (``make layout-plot``): the Metal3 net columns on the left,
+   device rows from the output transistors at the bottom to the loop resistors at the top,
+   and Cc beside the input pair.
+
+Enable edges in an optran bench
+   The first core bench drove EN with a 2 ns pulse and found X 3 V from Y. ngspice's optran,
+   and the op after it, hold every source at its value at time zero, so EN stayed low and the
+   core stayed disabled. The core bench drives EN and ENB as levels through 1 kOhm.
+
+Two stacks of rows about one spine
+   A floorplan with rows on both sides of the net spine shorted ports (EN to b, ENB to nb),
+   and Magic's netlist writer hung, because Metal2 tracks from the left and from the right
+   met over the spine at the same heights. The core went back to one stack with merged rows.
+
 Supply current and simulation
 -----------------------------
 
@@ -173,3 +220,17 @@ Operating points that did not converge
 Start-up bench stalled on the 1 ms ramp
    ngspice's step control failed where the ready latch flips, near 1.5 V of supply. The
    start-up bench alone uses a 1 GOhm shunt on every node, at most 3.6 nA a node.
+
+Transient operating points lost with the extracted core
+   With the extracted core, whose netlist holds some 600 coupling capacitors down to 1 aF,
+   the transient operating point of several static points and mismatch samples went to NaN
+   on every node ('timestep too small', trouble with node en). Dropping the couplings under
+   0.1 fF cleared it, which pointed at nodes with next to no capacitance to ground. Every
+   deck now sets cshunt=1e-16, 0.1 fF from every node to ground, and the failing points ran.
+
+Start-up bench stalled again on the 1 ms ramp
+   After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
+   with 1 GOhm shunts and with 0.1 fF shunts alike. The start-up bench alone now uses 100 MOhm
+   from every node to ground, at most 36 nA a node. The enable window of the start-up row
+   still needs the reference within 0.5 us, so a leakage start does not count.
+
