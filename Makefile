@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics layout layout-plot test plots crossings mismatch clean
+.PHONY: all netlist schematics layout extract layout-plot test plots crossings mismatch clean
 .PRECIOUS: xschem/%.sch xschem/%.sym
 
 all: netlist
@@ -29,7 +29,16 @@ layout: build/gds/biltrac_ccii.gds
 
 build/gds/biltrac_ccii.gds: layout/ccii_core.py build/spice/biltrac_ccii.spice
 	@mkdir -p build/gds
+	rm -f $@
 	$(KLAYOUT) -r layout/ccii_core.py
+	test -s $@
+
+# the core's extraction, less its couplings under 0.1 fF, which the benches simulate
+extract: build/extracted/biltrac_ccii.trimmed.spice
+
+build/extracted/biltrac_ccii.trimmed.spice: build/gds/biltrac_ccii.gds layout/trim_couplings.py
+	signoff extract layout/extract.toml biltrac_ccii
+	python3 layout/trim_couplings.py build/extracted/biltrac_ccii.spice $@
 
 # the picture of the drawn core, committed as doc/ccii_core.png
 layout-plot: build/gds/biltrac_ccii.gds
@@ -38,7 +47,7 @@ layout-plot: build/gds/biltrac_ccii.gds
 clean:
 	rm -rf build
 
-test: netlist layout
+test: netlist extract
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
