@@ -12,8 +12,11 @@ iitail ib_tail 0 5u
 iiout ib_out 0 5u
 ven en0 0 {vdd}
 ren en0 en 1k
+* pin and wire at EN; without it the operating point can go to NaN
+cen en 0 1p
 venb enb0 0 0
 renb enb0 enb 1k
+cenb enb 0 1p
 
 vyy yy 0 {vy}
 ry yy y 10k

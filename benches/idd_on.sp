@@ -5,6 +5,8 @@ Biltrac supply current, enabled
 vdd vdd 0 {vdd}
 ven en0 0 {vdd}
 ren en0 en 1k
+* pin and wire at EN; without it the operating point can go to NaN
+cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}

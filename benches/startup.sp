@@ -6,6 +6,8 @@ Biltrac reference start-up on a supply ramp, then on enable
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en0 0 pwl(0 0 {ramp} {vdd} {toff} {vdd} {toff+2n} 0 {ton} 0 {ton+2n} {vdd})
 ren en0 en 1k
+* pin and wire at EN; without it the operating point can go to NaN
+cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}

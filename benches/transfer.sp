@@ -5,6 +5,8 @@ Biltrac transfer, OUT against IX x 10 kOhm
 vdd vdd 0 {vdd}
 ven en0 0 {vdd}
 ren en0 en 1k
+* pin and wire at EN; without it the operating point can go to NaN
+cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x 20e-6

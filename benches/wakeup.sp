@@ -5,6 +5,8 @@ Biltrac wake-up from power-down
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 ren en0 en 1k
+* pin and wire at EN; without it the operating point can go to NaN
+cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}

@@ -226,7 +226,11 @@ Transient operating points lost with the extracted core
    the transient operating point of several static points and mismatch samples went to NaN
    on every node ('timestep too small', trouble with node en). Dropping the couplings under
    0.1 fF cleared it, which pointed at nodes with next to no capacitance to ground. Every
-   deck now sets cshunt=1e-16, 0.1 fF from every node to ground, and the failing points ran.
+   deck sets cshunt=1e-16, 0.1 fF from every node to ground, and the couplings under 0.1 fF
+   are dropped from the simulated extraction (layout/trim_couplings.py, 10 fF of 1474 fF).
+   Points still failed, always with trouble at EN, which the benches drove through 1 kOhm into
+   gate capacitance alone. With 1 pF of pin and wire capacitance at EN, 1 ns with the 1 kOhm,
+   every failing point and mismatch sample ran.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
