@@ -25,35 +25,30 @@ and its failures are described in `doc/design_notes.rst`, the review in `doc/des
 
 ## Results
 
-From `signoff run signoff/biltrac.toml` on commit b3fd234, 2026-12-25, verdict SIGNOFF OPEN. Every
-figure is from the schematic netlists of the four cells; no layout exists yet, so no figure is from
-an extracted core, and none is from the model, which is not built. The worst value over the
-corners tt, ss_cold and ff_hot and the points that the row names is given.
+Not signed off. The last `.ci/run` on a clean clone (commit 9c0a2be) was still running when
+these figures were read from its run folders; every figure is from the channel with the
+extracted core and the other cells as schematics. ngspice stopped with 'timestep too small'
+(every node NaN) at five runs: offset and rx at fs_hot_low, IX 100 uA, VY 0.8 V, and the 1 ms
+start-up ramp at tt, ss_cold and fs_hot_low. Those rows are therefore not measured, and the
+run fails. The cause is not isolated (see the design notes).
 
-| Row | Limit | Worst | Where |
+| Row | Limit | Worst seen | Where |
 |---|---|---|---|
-| wakeup | at most 2.5 us | 1.82 us | ss_cold, IX 2 uA, VY 2.0 V |
-| offset_sys | at most 0.5 mV | 0.060 mV | ss_cold, IX 100 uA, VY 0.8 V |
-| offset_sigma | at most 2.5 mV | 2.25 mV | tt, 50 samples |
-| offset_sigma_stretch | at most 1 mV (stretch) | 2.25 mV, missed | tt, 50 samples |
-| gain_error | at most 1 % | 0.83 % | ff_hot, IX 2 uA, VY 0.8 V |
-| rx | at most 10 Ohm | 2.02 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
-| rx_stretch | at most 1 Ohm (stretch) | 2.02 Ohm, missed | ss_cold, IX 100 uA, VY 0.8 V |
-| pm_loop | at least 55 deg | 57.8 deg | ff_hot, IX 2 uA, VY 2.0 V |
-| pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
-| idd_on | at most 1.0 mA | 0.579 mA | tt, IX 100 uA |
-| idd_off | at most 2 uA | 0.011 uA | ff_hot, 95 C |
-| startup | 1 | 1 | every corner, 1 us and 1 ms ramps |
-| transfer_tt | at most 3 % | 0.13 % | tt |
-| transfer_lin | at most 3 % | 0.24 % | ff_hot |
-| drain_balance | at most 20 mV | 10.3 mV | ss_cold, IX 100 uA, VY 0.8 V |
-| cancel_match | at most 20 mV | 1.75 mV | ff_hot, IX 100 uA, VY 2.0 V |
+| wakeup | at most 2.5 us | 2.09 us | ss_cold, IX 2 uA, VY 0.8 V |
+| offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V (one point not measured) |
+| offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
+| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.30 mV from 300 samples (`runs/mismatch.md`) |
+| gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
+| rx | at most 10 Ohm | 0.39 Ohm | one point not measured |
+| pm_loop | at least 55 deg | 60.5 deg | extracted core |
+| pm_buffer | at least 60 deg | 69.2 deg | |
+| idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
+| startup | 1 | not measured | the 1 ms ramp stops at tt, ss_cold and fs_hot_low |
+| core_offset (core alone) | at most 0.5 mV | 0.087 mV | ss_cold, IX 100 uA, VY 0.8 V, from `signoff run signoff/ccii.toml` on the first drawn core (SIGNOFF PASS there) |
 | model_agreement, wakeup_model | | not measured | the model is not built |
 
-What is not built or not met stands in `signoff/pending`, which `make test` prints: the drawn
-core and its configuration of kind analog, the model and its bench, the layout and model faults,
-the datasheet, the second full-scale range, the project's own measurement of two layout rules, and
-the runs at the crossings of the ranges. Only SIGNOFF PASS is signed off, and this is not.
+What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
+PASS is signed off, and this is not.
 
 ## Use
 
