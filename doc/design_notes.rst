@@ -230,7 +230,10 @@ Transient operating points lost with the extracted core
    are dropped from the simulated extraction (layout/trim_couplings.py, 10 fF of 1474 fF).
    Points still failed, always with trouble at EN, which the benches drove through 1 kOhm into
    gate capacitance alone. With 1 pF of pin and wire capacitance at EN, 1 ns with the 1 kOhm,
-   every failing point and mismatch sample ran.
+   the six failing points tried ran, but the next full run stopped at other points (offset and
+   rx at fs_hot_low, IX 100 uA, VY 0.8 V, and the 1 ms start-up ramp at three corners). Each
+   change only moved the failures, so the cause is not found. A plain transient from power-up
+   with uic, in place of optran, ran the one point tried. The item stands in the pending list.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
