@@ -3,16 +3,15 @@ Biltrac conveyor core alone, systematic offset
 .include ../build/spice/biltrac_zmirror.spice
 .param vdd=3.3 vy=1.4 ix=20e-6
 
-vdd vdd 0 {vdd}
+* power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
+vdd vdd 0 pwl(0 0 1u {vdd})
 
-* bias currents and enables from the bench
-* The enables are levels because optran holds every source at its value at time zero,
-* so an edge there would leave the core disabled.
-iitail ib_tail 0 5u
-iiout ib_out 0 5u
-ven en0 0 {vdd}
+* bias currents and enables from the bench; the sinks start with EN
+iitail ib_tail 0 pwl(0 0 2u 0 2.002u 5u)
+iiout ib_out 0 pwl(0 0 2u 0 2.002u 5u)
+ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 venb enb0 0 0
 renb enb0 enb 1k
@@ -25,16 +24,22 @@ cpd x 0 5p
 
 * x sensed at x, and zo into the z mirror with its 10 kOhm sense resistor
 xdut vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
-iizm ib_zm 0 5u
+iizm ib_zm 0 pwl(0 0 2u 0 2.002u 5u)
 xzm vdd 0 en enb zo ib_zm s biltrac_zmirror
 
-* the operating point is the end of a 10 us transient from power-up
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* the static state is read 12 us after EN rises in a transient from power-up, as in the
+* channel's benches, with gear at first order (maxord=1)
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
-optran 0 0 0 5n 10u 0
-op
-let offset_mv = abs(v(x) - v(y)) * 1e3
-print offset_mv
+tran 5n 14u 0 20n uic
+let t_end = time[length(time) - 1]
+if t_end < 13.999u
+  echo "the transient stopped short of 14e-6 s, at $&t_end s"
+else
+  let k = length(time) - 1
+  let offset_mv = abs(v(x)[k] - v(y)[k]) * 1e3
+  print offset_mv
+end
 .endc
 .end

@@ -5,7 +5,7 @@ Biltrac supply current and X, disabled after an enabled period
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0)
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -15,16 +15,21 @@ cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
 * X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .save v(x) v(y) i(vdd)
 .control
 set num_threads=1
 tran 5n 40u 0 20n
-meas tran idd_avg avg i(vdd) from=35u to=40u
-meas tran vx_end find v(x) at=40u
-meas tran vy_end find v(y) at=40u
-let idd_ua = -idd_avg * 1e6
-let x_rest_mv = abs(vx_end - vy_end) * 1e3
-print idd_ua x_rest_mv vx_end
+let t_end = time[length(time) - 1]
+if t_end < 39.999u
+  echo "the transient stopped short of 40e-6 s, at $&t_end s"
+else
+  meas tran idd_avg avg i(vdd) from=35u to=40u
+  meas tran vx_end find v(x) at=40u
+  meas tran vy_end find v(y) at=40u
+  let idd_ua = -idd_avg * 1e6
+  let x_rest_mv = abs(vx_end - vy_end) * 1e3
+  print idd_ua x_rest_mv vx_end
+end
 .endc
 .end

@@ -5,7 +5,7 @@ Biltrac supply current, enabled
 vdd vdd 0 {vdd}
 ven en0 0 {vdd}
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -14,12 +14,17 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 6u 0 20n uic
-meas tran idd_avg avg i(vdd) from=5u to=6u
-let idd_ma = -idd_avg * 1e3
-print idd_ma
+let t_end = time[length(time) - 1]
+if t_end < 5.999u
+  echo "the transient stopped short of 6e-6 s, at $&t_end s"
+else
+  meas tran idd_avg avg i(vdd) from=5u to=6u
+  let idd_ma = -idd_avg * 1e3
+  print idd_ma
+end
 .endc
 .end

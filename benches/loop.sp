@@ -2,10 +2,11 @@ Biltrac Y-to-X loop gain, two injections at the X to XS joint
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6
 
-vdd vdd 0 {vdd}
-ven en0 0 {vdd}
+* power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -17,18 +18,45 @@ cout out 0 2p
 xdut vdd 0 en y x xs zo zo out out biltrac_open
 
 
-* the operating point is the end of a 10 us transient from power-up, because the ready latch
-* and the start-up circuit leave Newton's method other states to find
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* The state is first reached by a transient from power-up, read 12 us after EN rises. The
+* small-signal runs need an operating point, which Newton's method, gmin and source stepping do
+* not find here, so ngspice's transient operating point (optran) finds it with supply and enable
+* held at their levels, and the figures are written only when it is the state from power-up
+* (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). Each ac run finds the same operating
+* point by the same steps. Every deck runs gear at first order (maxord=1): at the second order
+* ngspice stopped on some power-ups ('timestep too small').
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
-optran 0 0 0 5n 10u 0
-alter vprobe ac=1
-ac dec 40 1k 1g
-wrdata loop_voltage.txt v(x) v(xs)
-alter vprobe ac=0
-alter iprobe ac=1
-ac dec 40 1k 1g
-wrdata loop_current.txt i(vprobe)
+tran 5n 14u 0 20n uic
+let t_end = time[length(time) - 1]
+if t_end < 13.999u
+  echo "the transient stopped short of 14e-6 s, at $&t_end s"
+else
+  let k = length(time) - 1
+  let x_end = v(x)[k]
+  let out_end = v(out)[k]
+  let rdy_end = v(xdut.rdy)[k]
+  set x_up = "$&x_end"
+  set out_up = "$&out_end"
+  set rdy_up = "$&rdy_end"
+  let level = v(vdd)[k]
+  alter @vdd[pwl] = [ 0 $&level 1 $&level ]
+  alter @ven[pwl] = [ 0 $&level 1 $&level ]
+  optran 0 0 0 5n 10u 0
+  op
+  if abs(v(x) - $x_up) < 1e-4 & abs(v(out) - $out_up) < 1e-3 & abs(v(xdut.rdy) - $rdy_up) < 1e-2
+    alter vprobe ac=1
+    ac dec 40 1 1g
+    wrdata loop_voltage.txt v(x) v(xs)
+    alter vprobe ac=0
+    alter iprobe ac=1
+    ac dec 40 1 1g
+    wrdata loop_current.txt i(vprobe)
+  else
+    echo "the operating point is not the state from power-up:"
+    echo "X $&v(x) against $x_up, OUT $&v(out) against $out_up"
+  end
+end
 .endc
 .end

@@ -5,7 +5,7 @@ Biltrac recovery from an overrange current of 150 uA
 vdd vdd 0 {vdd}
 ven en0 0 {vdd}
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -15,11 +15,16 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 4n 20u 0 10n
-wrdata recovery.txt v(out)
-wrdata recovery_nodes.txt v(out) v(x) v(xdut.xopen.b)
+let t_end = time[length(time) - 1]
+if t_end < 19.999u
+  echo "the transient stopped short of 20e-6 s, at $&t_end s"
+else
+  wrdata recovery.txt v(out)
+  wrdata recovery_nodes.txt v(out) v(x) v(xdut.xopen.b)
+end
 .endc
 .end

@@ -6,7 +6,7 @@ Biltrac reference start-up on a supply ramp, then on enable
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 ven en0 0 pwl(0 0 {ramp} {vdd} {toff} {vdd} {toff+2n} 0 {ton} 0 {ton+2n} {vdd})
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -19,7 +19,7 @@ xdut vdd 0 en y x out biltrac
 .tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
 * on the slow ramp the step control stalls near 1.5 V of supply, where the ready latch and the
 * release flip, unless every node has 100 MOhm to ground, at most 36 nA a node
-.option method=gear reltol=1e-4 rshunt=1e8 cshunt=1e-16
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e8 cshunt=1e-16
 .save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1
@@ -27,12 +27,12 @@ run
 let iref = @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids]
 wrdata startup.txt iref v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 
-* the static state, with supply and enable held at their final levels from power-up
 let level = v(vdd)[length(v(vdd)) - 1]
-alter @vdd[pwl] = [ 0 $&level 1 $&level ]
-alter @ven[pwl] = [ 0 $&level 1 $&level ]
-optran 0 0 0 5n 10u 0
-op
-echo "$&v(out)" > static.txt
+* the static value of OUT is its value from power-up, just before EN first falls
+let half = level / 2
+meas tran t_fall when v(en)=$&half fall=1
+let t_read = t_fall - 10n
+meas tran out_static find v(out) at=$&t_read
+echo "$&out_static" > static.txt
 .endc
 .end

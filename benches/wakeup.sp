@@ -5,7 +5,7 @@ Biltrac wake-up from power-down
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 {ten} 0 {ten+2n} {vdd})
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -14,12 +14,17 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .save v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
 .control
 set num_threads=1
 tran 2n 8u 0 4n
-wrdata wakeup.txt v(out)
-wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
+let t_end = time[length(time) - 1]
+if t_end < 7.999u
+  echo "the transient stopped short of 8e-6 s, at $&t_end s"
+else
+  wrdata wakeup.txt v(out)
+  wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
+end
 .endc
 .end

@@ -2,10 +2,11 @@ Biltrac IZ/IX gain error at the Z joint
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6
 
-vdd vdd 0 {vdd}
-ven en0 0 {vdd}
+* power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
+vdd vdd 0 pwl(0 0 1u {vdd})
+ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
-* pin and wire at EN; without it the operating point can go to NaN
+* pin and wire capacitance at EN
 cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
@@ -17,14 +18,21 @@ cout out 0 2p
 xdut vdd 0 en y x x zo zi out out biltrac_open
 
 
-* the operating point is the end of a 10 us transient from power-up, because the ready latch
-* and the start-up circuit leave Newton's method other states to find
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* the static state is read 12 us after EN rises in a transient from power-up: the ready latch
+* and the start-up circuit leave Newton's method other states to find, and ngspice's transient
+* operating point (optran) stopped with 'timestep too small' at some points with the extracted
+* core; gear runs at first order (maxord=1), since at the second order some power-ups stopped
+.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
-optran 0 0 0 5n 10u 0
-op
-let gain_err_pct = abs(i(vz) / i(vix) - 1) * 100
-print gain_err_pct
+tran 5n 14u 0 20n uic
+let t_end = time[length(time) - 1]
+if t_end < 13.999u
+  echo "the transient stopped short of 14e-6 s, at $&t_end s"
+else
+  let k = length(time) - 1
+  let gain_err_pct = abs(i(vz)[k] / i(vix)[k] - 1) * 100
+  print gain_err_pct
+end
 .endc
 .end

@@ -212,10 +212,9 @@ Supply current and simulation
 Operating points that did not converge
    The ready latch of the reference and its start-up circuit allow more than one state, and
    at some points Newton's method, gmin stepping and source stepping all failed. The static
-   benches now take the operating point from a 10 us transient from power-up (``optran 0 0 0
-   5n 10u 0``), which is the state the channel reaches after wake-up. signoff notes that these
-   operating points came from the transient fallback; that is by design here. Nodes that
-   float in power-down get 1 TOhm to ground (``rshunt``), at most 3.6 pA a node.
+   benches then took the operating point from ngspice's transient operating point (``optran
+   0 0 0 5n 10u 0``). Nodes that float in power-down get 1 TOhm to ground (``rshunt``), at
+   most 3.6 pA a node. The entry on simulator stops below says what replaced optran.
 
 Start-up bench stalled on the 1 ms ramp
    ngspice's step control failed where the ready latch flips, near 1.5 V of supply. The
@@ -225,15 +224,35 @@ Transient operating points lost with the extracted core
    With the extracted core, whose netlist holds some 600 coupling capacitors down to 1 aF,
    the transient operating point of several static points and mismatch samples went to NaN
    on every node ('timestep too small', trouble with node en). Dropping the couplings under
-   0.1 fF cleared it, which pointed at nodes with next to no capacitance to ground. Every
-   deck sets cshunt=1e-16, 0.1 fF from every node to ground, and the couplings under 0.1 fF
-   are dropped from the simulated extraction (layout/trim_couplings.py, 10 fF of 1474 fF).
-   Points still failed, always with trouble at EN, which the benches drove through 1 kOhm into
-   gate capacitance alone. With 1 pF of pin and wire capacitance at EN, 1 ns with the 1 kOhm,
-   the six failing points tried ran, but the next full run stopped at other points (offset and
-   rx at fs_hot_low, IX 100 uA, VY 0.8 V, and the 1 ms start-up ramp at three corners). Each
-   change only moved the failures, so the cause is not found. A plain transient from power-up
-   with uic, in place of optran, ran the one point tried. The item stands in the pending list.
+   0.1 fF cleared it at first, so every deck sets cshunt=1e-16, 0.1 fF from every node to
+   ground, and the couplings under 0.1 fF are dropped from the simulated extraction
+   (layout/trim_couplings.py, 10 fF of 1474 fF). Points still failed, and 1 pF of pin and wire
+   capacitance at EN moved the failures without ending them.
+
+Simulator stops on power-ups, and backward Euler
+   Cause, as far as it was run down: ngspice's Newton iteration fails at a fast internal edge
+   (the reference's comparator flipping on the supply ramp, the release chain during wake-up)
+   and the step falls to 2.5e-20 s. The report always names node en, but en is only the first
+   node that the convergence test reaches: the stop stayed at the same instant with EN driven
+   through 1 mOhm, with 10 pF at EN and with gmin raised to 1e-10. Taking one switch gated by
+   EN off VDS = 0 (MH in the Z mirror, in a test copy) cleared four stops, and others then
+   stopped where MI6 of the bias cell crossed VDS = 0, so no circuit change was kept. In the
+   runs tried, ngspice's optran stopped at fs_hot_low, IX 100 uA, VY 0.8 V where a plain
+   transient from power-up reached the state (offset 0.0191 mV), Newton's method, gmin and
+   source stepping failed at 15 of 20 rx points, and plain power-up transients with the second
+   order of gear stopped at 3 to 5 of some 145 runs at the five corners.
+
+   Fix: every deck runs gear at first order (backward Euler, ``maxord=1``), which ran the four
+   stops tried, and the static benches (offset, mismatch, zgain, transfer, the core bench) read
+   their state at the end of a transient from power-up: the supply ramps over 1 us, EN rises
+   at 2 us with a 2 ns edge, and the state is read 12 us later. That is also the state the
+   review asks to be unique. The small-signal benches (rx, loop, buffer) still need an
+   operating point, which only optran finds; they write figures only when it equals the state
+   from the same power-up transient (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). A
+   shorter optran, tried once, landed in another state and the check refused it. In the full
+   sign-off run on this circuit no run of the channel's rows stopped; the 1 ms start-up ramp
+   of the dead-injector fault stopped at tt and sf_cold_low (see the pending list). The start-up
+   bench reads OUT's static value just before EN first falls.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,

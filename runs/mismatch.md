@@ -1,8 +1,9 @@
 Written by hand from build/mismatch of `signoff sim runs/mismatch.toml mismatch --corner tt --samples 300`, run on
 commit 7a24e65 (the resized core as a schematic, before the Z mirror and wake-cell repairs and
-before the 1 pF at EN); not generated. signoff's own table reports every row as not measured,
-because a few samples stopped with 'timestep too small' (the NaN operating points that the 1 pF
-at EN later ended), so the sigma below is taken over the samples that ran.
+before the benches took their state from a power-up transient with backward Euler); not
+generated. signoff's own table reports every row as not measured, because a few samples stopped
+with 'timestep too small' (the simulator stops of the design notes), so the sigma below is taken
+over the samples that ran. `make mismatch` has not been run on the present circuit.
 
 | Point | Samples run | Sigma | Mean | Least | Greatest | Stretch limit |
 |---|---|---|---|---|---|---|
