@@ -249,10 +249,21 @@ Simulator stops on power-ups, and backward Euler
    review asks to be unique. The small-signal benches (rx, loop, buffer) still need an
    operating point, which only optran finds; they write figures only when it equals the state
    from the same power-up transient (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). A
-   shorter optran, tried once, landed in another state and the check refused it. In the full
-   sign-off run on this circuit no run of the channel's rows stopped; the 1 ms start-up ramp
-   of the dead-injector fault stopped at tt and sf_cold_low (see the pending list). The start-up
-   bench reads OUT's static value just before EN first falls.
+   shorter optran, tried once, landed in another state and the check refused it. In the
+   ``.ci/run`` on commit 5fd6383 no run of the channel's rows stopped; the 1 ms start-up ramp of
+   the dead-injector fault stopped at tt and sf_cold_low, and rx's optran stopped at the
+   crossing fs, 3.6 V, -40 C (see the pending list). First order costs time: one offset run
+   takes 46 s against 12 s at the second order, and the whole ``.ci/run`` took 48 min 43 s. The
+   start-up bench reads OUT's static value just before EN first falls.
+
+Loop margin at IX = 2 uA not measured (open)
+   With its sweep started at 1 Hz, the loop gain at IX = 2 uA starts at phase 0 (negative
+   feedback at DC) and then falls 40 dB a decade from about 100 Hz while its phase rises by
+   180 deg, which two right-half-plane poles of the broken loop would give. The measurement
+   then reads 180 deg plus the crossover phase, 420 to 423 deg, and refuses it as a margin
+   outside 0 to 180 deg; the angle from -1 at crossover is 60 to 63 deg. Swept from 1 kHz as
+   before, the first phase was 132 to 178 deg and the measurement refused the loop as not
+   negative feedback. The source of the two poles is not found and the row stays pending.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,

@@ -78,20 +78,20 @@ def test_positive_feedback_is_no_margin(tmp_path):
         measure.phase_margin(frequency, loop)
 
 
-def test_margin_outside_zero_to_180_fails():
-    # three poles at 1 MHz with a gain of 100: the phase passes -180 degrees well before the crossing
+def three_poles_at_1mhz(gain):
     frequency = numpy.logspace(3, 9, 241)
     s = 2j * math.pi * frequency
-    loop = 100 / (1 + s / (2 * math.pi * 1e6)) ** 3
+    return frequency, gain / (1 + s / (2 * math.pi * 1e6)) ** 3
+
+
+def test_margin_outside_zero_to_180_fails():
+    # three poles at 1 MHz with a gain of 100: the phase passes -180 degrees well before the crossing
     with pytest.raises(measure.MeasureError, match="outside 0 to 180"):
-        measure.phase_margin(frequency, loop)
+        measure.phase_margin(*three_poles_at_1mhz(100))
 
 
 def test_margin_of_the_same_loop_with_less_gain_is_positive():
-    frequency = numpy.logspace(3, 9, 241)
-    s = 2j * math.pi * frequency
-    loop = 2 / (1 + s / (2 * math.pi * 1e6)) ** 3
-    margin, crossover = measure.phase_margin(frequency, loop)
+    margin, crossover = measure.phase_margin(*three_poles_at_1mhz(2))
     # |T| = 1 where (f/1 MHz)^2 = 2^(2/3) - 1, about 0.766 MHz, where three poles take 112.5 degrees
     assert crossover == pytest.approx(0.766e6, rel=0.02)
     assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(0.766)), abs=0.5)

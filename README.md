@@ -25,27 +25,38 @@ and its failures are described in `doc/design_notes.rst`, the review in `doc/des
 
 ## Results
 
-Not signed off. The last `.ci/run` on a clean clone (commit 9c0a2be) was still running when
-these figures were read from its run folders; every figure is from the channel with the
-extracted core and the other cells as schematics. ngspice stopped with 'timestep too small'
-(every node NaN) at five runs: offset and rx at fs_hot_low, IX 100 uA, VY 0.8 V, and the 1 ms
-start-up ramp at tt, ss_cold and fs_hot_low. Those rows are therefore not measured, and the
-run fails. The cause is not isolated (see the design notes).
+Not signed off. The figures below are from one `.ci/run` on a clean clone of commit 5fd6383
+with an empty HOME (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
+channel with the extracted core and the other cells as schematics, which signoff reports as
+"met on the schematic". No run of the channel's rows stopped in the simulator. The verdicts were
+SIGNOFF OPEN for `signoff/biltrac.toml` (what failed is on the pending list: the model rows,
+which are not built, pm_loop at IX = 2 uA and the dead-injector fault) and SIGNOFF PASS for
+`signoff/ccii.toml`; the lock check had nothing to compare in the clone and was not applicable
+there. The whole `.ci/run` took 48 min 43 s, over the 30 minutes asked (pending list).
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
-| wakeup | at most 2.5 us | 2.09 us | ss_cold, IX 2 uA, VY 0.8 V |
-| offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V (one point not measured) |
+| wakeup | at most 2.5 us | 2.10 us | ss_cold, IX 2 uA, VY 0.8 V |
+| offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V |
 | offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
-| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.30 mV from 300 samples (`runs/mismatch.md`) |
+| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.30 mV from 300 samples on an earlier circuit (`runs/mismatch.md`) |
 | gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
-| rx | at most 10 Ohm | 0.39 Ohm | one point not measured |
-| pm_loop | at least 55 deg | 60.5 deg | extracted core |
-| pm_buffer | at least 60 deg | 69.2 deg | |
+| rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
+| pm_loop | at least 55 deg | 60.5 deg at 11 of 20 points | ff_hot, IX 100 uA, VY 2.0 V; not measured at the nine other points, all at IX 2 uA (pending list) |
+| pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
-| startup | 1 | not measured | the 1 ms ramp stops at tt, ss_cold and fs_hot_low |
-| core_offset (core alone) | at most 0.5 mV | 0.087 mV | ss_cold, IX 100 uA, VY 0.8 V, from `signoff run signoff/ccii.toml` on the first drawn core (SIGNOFF PASS there) |
+| idd_off | at most 2 uA | 0.0135 uA | ff_hot, 95 C, IX 100 uA |
+| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners; printed: X up to 264 mV above VDD while RDY is high on the 1 ms ramp at tt |
+| transfer_tt | at most 3 % | 0.13 % | tt |
+| transfer_lin | at most 3 % | 0.16 % | sf_cold_low |
+| drain_balance, cancel_match | at most 20 mV | 5.12 mV, 1.51 mV | ss_cold and ff_hot, IX 100 uA |
+| x_rest | at most 1000 mV | 895 mV | ss_cold, -40 C, IX 100 uA |
+| overrange | at most 0.5 mV | 0.054 mV | ss_cold, IX 120 uA, VY 0.8 V |
+| core_offset (core alone) | at most 0.5 mV | 0.023 mV | ss_cold, IX 100 uA, VY 0.8 V, `signoff/ccii.toml` in the same `.ci/run` (drc, lvs, pex and the layout fault pass) |
 | model_agreement, wakeup_model | | not measured | the model is not built |
+
+The drawn core's area is 35307 um2 (`signoff/ccii.toml` in the same run, from the layout). The crossings of the
+ranges that the five corners leave out were run only in part on this circuit (`runs/crossings.md`).
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
