@@ -256,20 +256,23 @@ Simulator stops on power-ups, and backward Euler
    takes 46 s against 12 s at the second order, and the whole ``.ci/run`` took 48 min 43 s. The
    start-up bench reads OUT's static value just before EN first falls.
 
-Loop margin at IX = 2 uA refused: X beside Y in the core's spine
-   With the extracted core and the sweep started at 1 Hz, the loop gain at IX = 2 uA started
-   at phase 0 and then rose by 180 deg from about 10 Hz while falling 40 dB a decade: the
-   voltage-injection ratio was the complex conjugate of the schematic's, two right-half-plane
-   poles. The measurement read 420 to 423 deg and refused it (from 1 kHz it had read 132 to
-   178 deg and refused the loop as not negative feedback). Removing the core's couplings
-   between signal nets cleared it, and among them those of X or of Y alone: the Metal3 spine
-   ran the X and Y columns side by side, 10.9 fF, and with Y fed from 10 kOhm that coupling
-   closed a positive loop around the measured break, X to Y to M1 to X, with a gain near 1
-   from 10 Hz to 1 kHz (2 pi f x 10.9 fF x 10 kOhm against a loop gain of 1e8 to 1e6). Fix: Y
-   takes the first spine column with the VSS rail beside it; X to Y is 0.1 fF, and the loop
-   measures 62.1 and 62.7 deg at tt, IX 2 uA. XS to Y stays 10.6 fF, outside the spine; it lies
-   on the forward side of the break, and in the channel, where XS is X, it couples about 3e-3
-   of X into Y at the 4.4 MHz crossover (2 pi x 4.4 MHz x 10.6 fF x 10 kOhm).
+Loop margin at IX = 2 uA refused: X beside Y in the core's spine (open)
+   With the extracted core and the sweep started at 1 Hz, the loop gain at IX = 2 uA starts at
+   phase 0 and then rises by 180 deg from about 10 Hz while falling 40 dB a decade: its
+   voltage-injection ratio is the complex conjugate of the schematic's, two right-half-plane
+   poles. The measurement reads 420 to 423 deg and refuses it (from 1 kHz it read 132 to 178
+   deg and refused the loop as not negative feedback). Cause: removing the core's couplings
+   between signal nets cleared it, and among them those of X or of Y alone. The Metal3 spine
+   runs the X and Y columns side by side, 10.9 fF, and with Y fed from 10 kOhm that coupling
+   closes a positive loop around the measured break, X to Y to M1 to X, with a gain near 1 from
+   10 Hz to 1 kHz (2 pi f x 10.9 fF x 10 kOhm against a loop gain of 1e8 to 1e6).
+
+   Fix tried, not kept: Y in the first spine column with the VSS rail beside it. X to Y fell to
+   0.1 fF and the loop measured 60.5 to 65.5 deg at all 20 points in a clean-clone
+   ``.ci/run`` (drc, lvs, pex, core_offset and the layout fault passed), but in that run the
+   1 ms start-up ramp at ss_cold stopped in ngspice ('timestep too small'), so the startup row
+   was not measured and the run failed. The layout stays as it was, and the row stays pending
+   until that stop is cured.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,

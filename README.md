@@ -42,7 +42,7 @@ there. The whole `.ci/run` took 48 min 43 s, over the 30 minutes asked (pending 
 | offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.30 mV from 300 samples on an earlier circuit (`runs/mismatch.md`) |
 | gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
-| pm_loop | at least 55 deg | 60.5 deg at 11 of 20 points | ff_hot, IX 100 uA, VY 2.0 V; not measured at the nine other points, all at IX 2 uA (pending list) |
+| pm_loop | at least 55 deg | 60.5 deg at 11 of 20 points | ff_hot, IX 100 uA, VY 2.0 V; not measured at the nine other points, all at IX 2 uA, where the core's X and Y columns couple 10.9 fF (pending list; with Y moved beside VSS a second run measured 60.5 to 65.5 deg at all 20, but its 1 ms start-up ramp at ss_cold stopped in ngspice, so the move is not kept) |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
 | idd_off | at most 2 uA | 0.0135 uA | ff_hot, 95 C, IX 100 uA |

@@ -5,12 +5,12 @@ The run was `signoff sim runs/crossings.toml offset zgain transfer rx --corner
 fs_room,sf_room,fs_cold_high,sf_hot_high --samples 0`, with the extracted core, on commit 5fd6383
 (static states from a transient from power-up, gear at first order). It covers the fs and sf
 crossings named in the review of the first circuit (R23): every offset, zgain and transfer run
-reached its state from power-up, with no simulator stop, and every such row is met there. rx
-needs an operating point from ngspice's optran, which stopped ('timestep too small') at all four
-points of fs_cold_high (fs, 3.6 V, -40 C) although the power-up transient before it had run; rx
-met its row at the other three corners (0.143 to 0.211 Ohm, 12 points). transfer_tt is a row of the typical corner alone (its
-10 kOhm is defined there); the crossing run judges it at every corner, where it follows the
-rppd spread (8.9 % at fs_cold_high), which is not a miss of the specification.
+reached its state from power-up, with no simulator stop, and every such row is met there. rx needs
+an operating point from ngspice's optran, which stopped ('timestep too small') at all four points of
+fs_cold_high (fs, 3.6 V, -40 C) although the power-up transient before it had run; rx met its row at
+the other three corners (0.143 to 0.211 Ohm, 12 points). transfer_tt is a row of the typical corner
+alone (its 10 kOhm is defined there); the crossing run judges it at every corner, where it follows
+the rppd spread (8.9 % at fs_cold_high), which is not a miss of the specification.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
