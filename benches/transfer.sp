@@ -11,7 +11,7 @@ cen en 0 1p
 vyy yy 0 {vy}
 ry yy y 10k
 * IX in steps of 2, 5, 10, 20, 50 and 100 uA: the first held until 12 us after EN, each other
-* for 6 us, some ten times the loop's settling after a step; OUT is read at the end of each step
+* for 6 us; OUT is read at the end of each step
 iix 0 x pwl(0 2u 14u 2u 14.01u 5u 20u 5u 20.01u 10u 26u 10u 26.01u 20u 32u 20u
 + 32.01u 50u 38u 50u 38.01u 100u 44u 100u)
 cpd x 0 5p

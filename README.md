@@ -25,14 +25,14 @@ and its failures are described in `doc/design_notes.rst`, the review in `doc/des
 
 ## Results
 
-Not signed off. The figures below are from one `.ci/run` on a clean clone of commit 5fd6383
-with an empty HOME (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
+Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 37674f0
+with an empty HOME (the run on 5fd6383 gave the same figures) (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
 channel with the extracted core and the other cells as schematics, which signoff reports as
 "met on the schematic". No run of the channel's rows stopped in the simulator. The verdicts were
 SIGNOFF OPEN for `signoff/biltrac.toml` (what failed is on the pending list: the model rows,
 which are not built, pm_loop at IX = 2 uA and the dead-injector fault) and SIGNOFF PASS for
 `signoff/ccii.toml`; the lock check had nothing to compare in the clone and was not applicable
-there. The whole `.ci/run` took 48 min 43 s, over the 30 minutes asked (pending list).
+there. The whole `.ci/run` took 47 min 12 s, over the 30 minutes asked (pending list).
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
