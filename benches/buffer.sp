@@ -21,11 +21,12 @@ xdut vdd 0 en y x x zo zo out fb biltrac_open
 * The state is first reached by a transient from power-up, read 12 us after EN rises. The
 * small-signal runs need an operating point, which Newton's method, gmin and source stepping do
 * not find here, so ngspice's transient operating point (optran) finds it with supply and enable
-* held at their levels, and the figures are written only when it is the state from power-up
-* (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). Each ac run finds the same operating
-* point by the same steps. Every deck runs gear at first order (maxord=1): at the second order
-* ngspice stopped on some power-ups ('timestep too small').
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* held at their levels. Each ac run finds its operating point by the same steps and keeps it
+* (keepopinfo, plots op1 and op2), and the figures are written only when both are the state from
+* power-up (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). Every deck runs gear at first
+* order (maxord=1): at the second order ngspice stopped on some power-ups ('timestep too small').
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 14u 0 20n uic
@@ -43,19 +44,37 @@ else
   let level = v(vdd)[k]
   alter @vdd[pwl] = [ 0 $&level 1 $&level ]
   alter @ven[pwl] = [ 0 $&level 1 $&level ]
+  * the transient operating point steps at the default truncation tolerance, where it ran at
+  * every point; at trtol=20 it stopped at some
+  option trtol=7
   optran 0 0 0 5n 10u 0
-  op
-  if abs(v(x) - $x_up) < 1e-4 & abs(v(out) - $out_up) < 1e-3 & abs(v(xdut.rdy) - $rdy_up) < 1e-2
-    alter vprobe ac=1
-    ac dec 40 1k 1g
-    wrdata loop_voltage.txt v(out) v(fb)
-    alter vprobe ac=0
-    alter iprobe ac=1
-    ac dec 40 1k 1g
-    wrdata loop_current.txt i(vprobe)
+  option keepopinfo
+  alter vprobe ac=1
+  ac dec 40 1k 1g
+  strcmp first $curplot ac1
+  alter vprobe ac=0
+  alter iprobe ac=1
+  ac dec 40 1k 1g
+  strcmp second $curplot ac2
+  set state_ok = 1
+  if $first <> 0 | $second <> 0
+    echo "an ac run found no operating point"
+    set state_ok = 0
   else
-    echo "the operating point is not the state from power-up:"
-    echo "X $&v(x) against $x_up, OUT $&v(out) against $out_up"
+    foreach p op1 op2
+      setplot $p
+      if abs(v(x) - $x_up) >= 1e-4 | abs(v(out) - $out_up) >= 1e-3 | abs(v(xdut.rdy) - $rdy_up) >= 1e-2
+        echo "the operating point of $p is not the state from power-up:"
+        echo "X $&v(x) against $x_up, OUT $&v(out) against $out_up"
+        set state_ok = 0
+      end
+    end
+  end
+  if $state_ok = 1
+    setplot ac1
+    wrdata loop_voltage.txt v(out) v(fb)
+    setplot ac2
+    wrdata loop_current.txt i(vprobe)
   end
 end
 .endc

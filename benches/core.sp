@@ -29,7 +29,8 @@ xzm vdd 0 en enb zo ib_zm s biltrac_zmirror
 
 * the static state is read 12 us after EN rises in a transient from power-up, as in the
 * channel's benches, with gear at first order (maxord=1)
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 14u 0 20n uic

@@ -15,7 +15,8 @@ cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
 * X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .save v(x) v(y) i(vdd)
 .control
 set num_threads=1

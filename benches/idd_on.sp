@@ -14,7 +14,8 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 6u 0 20n uic

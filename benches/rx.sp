@@ -17,13 +17,14 @@ xdut vdd 0 en y x out biltrac
 
 
 * The state is first reached by a transient from power-up, read 12 us after EN rises. The
-* small-signal runs need an operating point, which Newton's method, gmin and source stepping do
+* small-signal run needs an operating point, which Newton's method, gmin and source stepping do
 * not find here, so ngspice's transient operating point (optran) finds it with supply and enable
-* held at their levels, and the figures are written only when it is the state from power-up
-* (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV). Each ac run finds the same operating
-* point by the same steps. Every deck runs gear at first order (maxord=1): at the second order
-* ngspice stopped on some power-ups ('timestep too small').
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* held at their levels. The ac run keeps it (keepopinfo, plot op1), and the figure is written
+* only when it is the state from power-up (X within 0.1 mV, OUT within 1 mV, RDY within 10 mV).
+* Every deck runs gear at first order (maxord=1): at the second order ngspice stopped on some
+* power-ups ('timestep too small').
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 14u 0 20n uic
@@ -41,15 +42,25 @@ else
   let level = v(vdd)[k]
   alter @vdd[pwl] = [ 0 $&level 1 $&level ]
   alter @ven[pwl] = [ 0 $&level 1 $&level ]
+  * the transient operating point steps at the default truncation tolerance, where it ran at
+  * every point; at trtol=20 it stopped at some
+  option trtol=7
   optran 0 0 0 5n 10u 0
-  op
-  if abs(v(x) - $x_up) < 1e-4 & abs(v(out) - $out_up) < 1e-3 & abs(v(xdut.xopen.rdy) - $rdy_up) < 1e-2
-    ac lin 1 1 1
-    let rx_ohm = mag(v(x))
-    print rx_ohm
+  option keepopinfo
+  ac lin 1 1 1
+  strcmp done $curplot ac1
+  if $done <> 0
+    echo "the ac run found no operating point"
   else
-    echo "the operating point is not the state from power-up:"
-    echo "X $&v(x) against $x_up, OUT $&v(out) against $out_up"
+    setplot op1
+    if abs(v(x) - $x_up) < 1e-4 & abs(v(out) - $out_up) < 1e-3 & abs(v(xdut.xopen.rdy) - $rdy_up) < 1e-2
+      setplot ac1
+      let rx_ohm = mag(v(x))
+      print rx_ohm
+    else
+      echo "the operating point is not the state from power-up:"
+      echo "X $&v(x) against $x_up, OUT $&v(out) against $out_up"
+    end
   end
 end
 .endc

@@ -15,11 +15,13 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-* the step follows the ramp, so a 1 ms ramp takes some thousand points
-.tran {ramp_us*2n} {tend} 0 {ramp_us*2n}
-* on the slow ramp the step control stalls near 1.5 V of supply, where the ready latch and the
-* release flip, unless every node has 100 MOhm to ground, at most 36 nA a node
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e8 cshunt=1e-16
+* the step is at most a 2000th of the ramp and 1 ns: with steps of 2 us on the 1 ms ramp, and
+* of 2 ns on the 1 us ramp, ngspice stopped ('timestep too small') where the ready latch and
+* the release flip, near 1.5 V of supply
+.tran {ramp_us*2n} {tend} 0 {max(1n, ramp_us*0.5n)}
+* the same flips need every node to have 100 MOhm to ground, at most 36 nA a node, and the
+* default truncation tolerance (trtol=7): the other benches' trtol=20 stopped on the 1 ms ramp
+.option method=gear maxord=1 trtol=7 reltol=1e-4 rshunt=1e8 cshunt=1e-16
 .save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1

@@ -22,7 +22,8 @@ xdut vdd 0 en y x x zo zi out out biltrac_open
 * and the start-up circuit leave Newton's method other states to find, and ngspice's transient
 * operating point (optran) stopped with 'timestep too small' at some points with the extracted
 * core; gear runs at first order (maxord=1), since at the second order some power-ups stopped
-.option method=gear maxord=1 reltol=1e-4 rshunt=1e12 cshunt=1e-16
+* trtol=20, three times the default, about halves the time of the first order (design notes)
+.option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .control
 set num_threads=1
 tran 5n 14u 0 20n uic

@@ -254,9 +254,9 @@ Simulator stops on power-ups, and backward Euler
    the dead-injector fault stopped at tt and sf_cold_low, and rx's optran stopped at the
    crossing fs, 3.6 V, -40 C (see the pending list). First order costs time: one offset run
    takes 46 s against 12 s at the second order, and the whole ``.ci/run`` took 48 min 43 s. The
-   start-up bench reads OUT's static value just before EN first falls.
+   start-up bench reads OUT's static value just before EN first falls. What brought the time down again is under 'Run time of first order' below.
 
-Loop margin at IX = 2 uA refused: X beside Y in the core's spine (open)
+Loop margin at IX = 2 uA refused: X beside Y in the core's spine
    With the extracted core and the sweep started at 1 Hz, the loop gain at IX = 2 uA starts at
    phase 0 and then rises by 180 deg from about 10 Hz while falling 40 dB a decade: its
    voltage-injection ratio is the complex conjugate of the schematic's, two right-half-plane
@@ -267,12 +267,11 @@ Loop margin at IX = 2 uA refused: X beside Y in the core's spine (open)
    closes a positive loop around the measured break, X to Y to M1 to X, with a gain near 1 from
    10 Hz to 1 kHz (2 pi f x 10.9 fF x 10 kOhm against a loop gain of 1e8 to 1e6).
 
-   Fix tried, not kept: Y in the first spine column with the VSS rail beside it. X to Y fell to
-   0.1 fF and the loop measured 60.5 to 65.5 deg at all 20 points in a clean-clone
-   ``.ci/run`` (drc, lvs, pex, core_offset and the layout fault passed), but in that run the
-   1 ms start-up ramp at ss_cold stopped in ngspice ('timestep too small'), so the startup row
-   was not measured and the run failed. The layout stays as it was, and the row stays pending
-   until that stop is cured.
+   Fix: Y takes the first spine column with the VSS rail beside it, and X to Y falls to 0.1 fF.
+   It was first reverted because the 1 ms start-up ramp at ss_cold then stopped in ngspice; the
+   start-up bench's step bound below cured that, and the move is kept. In the run with it
+   (signoff run signoff/biltrac.toml, before the last commit of these notes) pm_loop was met at
+   all 20 points.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
@@ -280,3 +279,38 @@ Start-up bench stalled again on the 1 ms ramp
    from every node to ground, at most 36 nA a node. The enable window of the start-up row
    still needs the reference within 0.5 us, so a leakage start does not count.
 
+
+Start-up bench stalled a third time, and the dead-injector fault
+   With Y moved in the spine, the 1 ms ramp at ss_cold stopped at 534 us (VDD 1.6 V), just
+   before the ready latch flips; with the start-up injector's gate drawn to VSS (the planted
+   fault) the 1 ms ramp stopped at ss_cold and fs_hot_low, and the 1 us ramp at ss_cold stopped
+   27.6 us in, at the starved RDY inverter of the release. Tried on those four runs: itl4=100
+   and cshunt=1e-15 stopped at the same instant, gmin=1e-10 stopped two, vntol=1e-5 with
+   abstol=1e-11 stopped one; trtol=1 ran all four at 200 to 240 s each, and a step bound of 0.5
+   us on the 1 ms ramp ran all four.
+
+   Fix: the start-up bench bounds its step at a 2000th of the ramp and at least 1 ns (0.5 us on
+   the 1 ms ramp; 2 ns on the 1 us ramp still stopped the fault's run at ss_cold, 1 ns, 0.7 ns
+   and 1.5 ns ran it), and keeps the default truncation tolerance (trtol=7), since at trtol=20
+   the 1 ms ramp stopped at sf_cold_low.
+
+Run time of first order
+   One offset run, measured (tt, IX 2 uA, VY 0.8 V, ngspice's rusage): 3939 accepted and 3149
+   rejected time points, 542 of the accepted ones on the 1 us supply ramp, 2715 in the
+   microsecond after EN and 50 a microsecond after 4 us (the 20 ns step bound); 81 % of the time
+   loads the devices (2786 equations). So a shorter transient saves little, and the step
+   control sets the time.
+
+   Tried, each over the whole of ``signoff run signoff/biltrac.toml`` (about 245 runs):
+
+   - reltol=1e-3 in place of 1e-4: the spec check took 706 s against 2063 s, but nine runs
+     stopped ('timestep too small' in the microsecond after EN, at mismatch, zgain, offset,
+     loop, buffer and startup). Not kept.
+   - trtol=20 with the KLU solver: 1019 s, and two stops (rx's optran at ff_hot, IX 100 uA,
+     VY 0.8 V; the 1 ms start-up ramp at sf_cold_low). Run alone, that rx point ran with KLU at
+     trtol=7 and with the default solver at trtol=20; the start-up ramp ran only at trtol=7.
+   - trtol=20 with the default solver for the transients from power-up, trtol=7 for optran and
+     the start-up bench, and each ac run keeping its own operating point (ngspice's keepopinfo)
+     so that no separate op runs a third optran: the spec check took 1105 s with no stop, and
+     the whole configuration 1397 s. Kept. The offset read at tt, IX 2 uA, VY 0.8 V was 0.82042
+     uV at trtol=20 and at trtol=7 (2.6 pV apart).

@@ -302,7 +302,9 @@ for _, _, tracks in built:
     for net, *_ in tracks:
         tracks_of[net] = tracks_of.get(net, 0) + 1
 cap_nets = devices["CC"]["nets"]
-first_seen = ["VSS", "VDD"] + ports + list(tracks_of)
+# Y takes the first column, with the VSS rail between it and the rest: beside X its 11 fF, fed
+# from 10 kOhm, closed a positive loop around the Y-to-X loop below 1 kHz
+first_seen = ["Y", "VSS", "VDD"] + ports + list(tracks_of)
 spine_nets = [net for net in dict.fromkeys(first_seen) if tracks_of.get(net, 0) > 1 or net in ports or net in cap_nets]
 
 columns, x = {}, 0.0
