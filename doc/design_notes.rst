@@ -314,3 +314,28 @@ Run time of first order
      so that no separate op runs a third optran: the spec check took 1105 s with no stop, and
      the whole configuration 1397 s. Kept. The offset read at tt, IX 2 uA, VY 0.8 V was 0.82042
      uV at trtol=20 and at trtol=7 (2.6 pV apart).
+
+   The price is robustness away from the five corners: in ``make crossings`` two offset runs
+   stopped at trtol=20 (ff, 95 C, 3.0 V, IX 20 uA, VY 1.4 V; sf, 95 C, 3.6 V, IX 100 uA, VY 1.4
+   V), and both ran at trtol=7 by hand (offset 0.0012 mV and 0.0128 mV).
+
+Wake-up at fs, -40 C, 3.6 V (open)
+   ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
+   0.8 V and 2.52 us with VY = 2.0 V at the crossing fs, -40 C, 3.6 V (runs/crossings.md); the
+   five sign-off corners give at most 2.10 us. Cause, from the bench's node table (wakeup_nodes
+   of that run): RDY is up at 0.4 us as elsewhere, but C, and so M7 to M9, stays at VSS until
+   about 1.5 us, where at fs, 27 C it is released at 0.5 us. The release waits for dr, which
+   rises once MPR conducts, and MPR's source cr is charged by MTR's 2 uA to VY plus a VSG of
+   the slow PMOS at -40 C; the conveyor then still slews X from the clamp. Not mended: a faster
+   release (more current in MTR, or a smaller MPR) has to keep its tracking of the pair's tail,
+   which the release exists for, and no such change was run. The row stays open in the pending
+   list with this figure.
+
+Transient operating point at -40 C and 3.6 V
+   At ff and fs, -40 C, 3.6 V ngspice's optran stops ('timestep too small') at its 5 ns step at
+   every point of rx, loop and buffer, so those crossings give no small-signal figure. With the
+   step at 1 ns it ran at all 20 of those points (a copy of the decks, run by hand with
+   ``signoff sim runs/crossings.toml rx loop buffer``): rx at most 0.21 Ohm, pm_loop at least
+   59.5 deg, pm_buffer at least 68.7 deg. An ac run retried at 1 ns after a
+   failed one still leaves ngspice's error in the log, which signoff counts as a failed run, so
+   the decks keep the single 5 ns optran, which ran at every point of the five corners.
