@@ -271,9 +271,8 @@ Loop margin at IX = 2 uA refused: X beside Y in the core's spine
 
    Fix: Y takes the first spine column with the VSS rail beside it, and X to Y falls to 0.1 fF.
    It was first reverted because the 1 ms start-up ramp at ss_cold then stopped in ngspice; the
-   start-up bench's step bound below cured that, and the move is kept. In the run with it
-   (signoff run signoff/biltrac.toml, before the last commit of these notes) pm_loop was met at
-   all 20 points.
+   start-up bench's step bound below cured that, and the move is kept. In the ``.ci/run`` on a
+   clean clone of commit 3429c06 pm_loop was 60.5 to 65.5 deg at all 20 points.
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
@@ -294,7 +293,8 @@ Start-up bench stalled a third time, and the dead-injector fault
    Fix: the start-up bench bounds its step at a 2000th of the ramp and at least 1 ns (0.5 us on
    the 1 ms ramp; 2 ns on the 1 us ramp still stopped the fault's run at ss_cold, 1 ns, 0.7 ns
    and 1.5 ns ran it), and keeps the default truncation tolerance (trtol=7), since at trtol=20
-   the 1 ms ramp stopped at sf_cold_low.
+   the 1 ms ramp stopped at sf_cold_low. In the ``.ci/run`` on commit 3429c06 the startup row
+   ran at all ten points and the fault failed it at all ten (started = 0).
 
 Run time of first order
    One offset run, measured (tt, IX 2 uA, VY 0.8 V, ngspice's rusage): 3939 accepted and 3149
@@ -314,7 +314,8 @@ Run time of first order
    - trtol=20 with the default solver for the transients from power-up, trtol=7 for optran and
      the start-up bench, and each ac run keeping its own operating point (ngspice's keepopinfo)
      so that no separate op runs a third optran: the spec check took 1105 s with no stop, and
-     the whole configuration 1397 s. Kept. The offset read at tt, IX 2 uA, VY 0.8 V was 0.82042
+     the whole configuration 1397 s. Kept. The ``.ci/run`` on a clean clone of commit 3429c06,
+     with the start-up bench's step bound, took 26 min 37 s (spec 1233 s, faults 325 s). The offset read at tt, IX 2 uA, VY 0.8 V was 0.82042
      uV at trtol=20 and at trtol=7 (2.6 pV apart).
 
    The price is robustness away from the five corners: in ``make crossings`` two offset runs

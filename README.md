@@ -25,27 +25,27 @@ and its failures are described in `doc/design_notes.rst`, the review in `doc/des
 
 ## Results
 
-Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 37674f0
-with an empty HOME (the run on 5fd6383 gave the same figures) (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
+Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 3429c06 with
+an empty HOME (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
 channel with the extracted core and the other cells as schematics, which signoff reports as
-"met on the schematic". No run of the channel's rows stopped in the simulator. The verdicts were
-SIGNOFF OPEN for `signoff/biltrac.toml` (what failed is on the pending list: the model rows,
-which are not built, pm_loop at IX = 2 uA and the dead-injector fault) and SIGNOFF PASS for
+"met on the schematic". No run of the channel's rows stopped in the simulator, and both planted
+faults were caught. The verdicts were SIGNOFF OPEN for `signoff/biltrac.toml` (what failed is
+the two model rows, which are not built and stand on the pending list) and SIGNOFF PASS for
 `signoff/ccii.toml`; the lock check had nothing to compare in the clone and was not applicable
-there. The whole `.ci/run` took 47 min 12 s, over the 30 minutes asked (pending list).
+there. The whole `.ci/run` took 26 min 37 s on eight cores.
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
-| wakeup | at most 2.5 us | 2.10 us | ss_cold, IX 2 uA, VY 0.8 V |
+| wakeup | at most 2.5 us | 2.11 us | ss_cold, IX 2 uA, VY 0.8 V |
 | offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V |
 | offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
-| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.30 mV from 300 samples on an earlier circuit (`runs/mismatch.md`) |
+| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.33 mV from 300 samples at each of three points (`make mismatch` on commit f3b23a2, `runs/mismatch.md`) |
 | gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
-| pm_loop | at least 55 deg | 60.5 deg at 11 of 20 points | ff_hot, IX 100 uA, VY 2.0 V; not measured at the nine other points, all at IX 2 uA, where the core's X and Y columns couple 10.9 fF (pending list; with Y moved beside VSS a second run measured 60.5 to 65.5 deg at all 20, but its 1 ms start-up ramp at ss_cold stopped in ngspice, so the move is not kept) |
+| pm_loop | at least 55 deg | 60.5 deg | ff_hot, IX 2 uA, VY 2.0 V; all 20 points |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
-| idd_off | at most 2 uA | 0.0135 uA | ff_hot, 95 C, IX 100 uA |
+| idd_off | at most 2 uA | 0.0136 uA | ff_hot, 95 C, IX 100 uA |
 | startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners; printed: X up to 264 mV above VDD while RDY is high on the 1 ms ramp at tt |
 | transfer_tt | at most 3 % | 0.13 % | tt |
 | transfer_lin | at most 3 % | 0.16 % | sf_cold_low |
@@ -55,8 +55,11 @@ there. The whole `.ci/run` took 47 min 12 s, over the 30 minutes asked (pending 
 | core_offset (core alone) | at most 0.5 mV | 0.023 mV | ss_cold, IX 100 uA, VY 0.8 V, `signoff/ccii.toml` in the same `.ci/run` (drc, lvs, pex and the layout fault pass) |
 | model_agreement, wakeup_model | | not measured | the model is not built |
 
-The drawn core's area is 35307 um2 (`signoff/ccii.toml` in the same run, from the layout). The crossings of the
-ranges that the five corners leave out were run only in part on this circuit (`runs/crossings.md`).
+The drawn core's area is 35307 um2 (`signoff/ccii.toml` in the same run, from the layout).
+`make crossings` ran every bench at the ten crossings of the ranges that the five corners leave
+out, on commit f3b23a2 (`runs/crossings.md`). The wake-up is missed at fs, -40 C, 3.6 V (3.14 us
+at IX 2 uA, VY 0.8 V), and there and at ff, -40 C, 3.6 V ngspice's operating point for the
+small-signal benches stops, so rx and both margins come only from a run by hand (pending list).
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
