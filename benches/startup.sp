@@ -15,9 +15,9 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out biltrac
 
-* the step is at most a 2000th of the ramp and 1 ns: with steps of 2 us on the 1 ms ramp, and
-* of 2 ns on the 1 us ramp, ngspice stopped ('timestep too small') where the ready latch and
-* the release flip, near 1.5 V of supply
+* the step is at most a 2000th of the ramp, but the bound goes no lower than 1 ns: with steps of
+* up to 2 us on the 1 ms ramp, and up to 2 ns on the 1 us ramp, ngspice stopped ('timestep too
+* small') where the ready latch and the release flip
 .tran {ramp_us*2n} {tend} 0 {max(1n, ramp_us*0.5n)}
 * the same flips need every node to have 100 MOhm to ground, at most 36 nA a node, and the
 * default truncation tolerance (trtol=7): the other benches' trtol=20 stopped on the 1 ms ramp
