@@ -285,10 +285,10 @@ Start-up bench stalled a third time, and the dead-injector fault
    With Y moved in the spine, the 1 ms ramp at ss_cold stopped at 534 us (VDD 1.6 V), just
    before the ready latch flips; with the start-up injector's gate drawn to VSS (the planted
    fault) the 1 ms ramp stopped at ss_cold and fs_hot_low, and the 1 us ramp at ss_cold stopped
-   27.6 us in, at the starved RDY inverter of the release. Tried on those four runs: itl4=100
-   and cshunt=1e-15 stopped at the same instant, gmin=1e-10 stopped two, vntol=1e-5 with
-   abstol=1e-11 stopped one; trtol=1 ran all four at 200 to 240 s each, and a step bound of 0.5
-   us on the 1 ms ramp ran all four.
+   27.6 us in, at the starved RDY inverter of the release. On the first of these runs alone,
+   itl4=100 and cshunt=1e-15 stopped at the same instant. On all four: gmin=1e-10 stopped two,
+   vntol=1e-5 with abstol=1e-11 stopped one, trtol=1 ran all four at 200 to 240 s each, and a
+   step bound of a 2000th of the ramp (0.5 us and 0.5 ns) ran all four.
 
    Fix: the start-up bench bounds its step at a 2000th of the ramp and at least 1 ns (0.5 us on
    the 1 ms ramp; 2 ns on the 1 us ramp still stopped the fault's run at ss_cold, 1 ns, 0.7 ns
@@ -315,8 +315,9 @@ Run time of first order
      the start-up bench, and each ac run keeping its own operating point (ngspice's keepopinfo)
      so that no separate op runs a third optran: the spec check took 1105 s with no stop, and
      the whole configuration 1397 s. Kept. The ``.ci/run`` on a clean clone of commit 3429c06,
-     with the start-up bench's step bound, took 26 min 37 s (spec 1233 s, faults 325 s). The offset read at tt, IX 2 uA, VY 0.8 V was 0.82042
-     uV at trtol=20 and at trtol=7 (2.6 pV apart).
+     with the start-up bench's step bound, took 26 min 37 s (spec 1233 s, faults 325 s). The
+     offset read at tt, IX 2 uA, VY 0.8 V was 0.82042 uV at trtol=20 and at trtol=7 (2.6 pV
+     apart).
 
    The price is robustness away from the five corners: in ``make crossings`` two offset runs
    stopped at trtol=20 (ff, 95 C, 3.0 V, IX 20 uA, VY 1.4 V; sf, 95 C, 3.6 V, IX 100 uA, VY 1.4
@@ -325,11 +326,13 @@ Run time of first order
 Wake-up at fs, -40 C, 3.6 V (open)
    ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
    0.8 V and 2.52 us with VY = 2.0 V at the crossing fs, -40 C, 3.6 V (runs/crossings.md); the
-   five sign-off corners give at most 2.10 us. Cause, from the bench's node table (wakeup_nodes
-   of that run): RDY is up at 0.4 us as elsewhere, but C, and so M7 to M9, stays at VSS until
-   about 1.5 us, where at fs, 27 C it is released at 0.5 us. The release waits for dr, which
-   rises once MPR conducts, and MPR's source cr is charged by MTR's 2 uA to VY plus a VSG of
-   the slow PMOS at -40 C; the conveyor then still slews X from the clamp. Not mended: a faster
+   five sign-off corners give at most 2.11 us (``.ci/run`` on commit 3429c06). Measured, from
+   the bench's node table (wakeup_nodes of that run): RDY is up at 0.4 us as elsewhere, but C,
+   and so M7 to M9, stays at VSS until about 1.5 us, where at fs, 27 C it is released at 0.5
+   us; X then still slews from the clamp. The likely cause, read from the schematic and not
+   traced node by node (cr and dr were not saved): the release waits for dr, which rises once
+   MPR conducts, and MPR's source cr is charged by MTR's 2 uA to VY plus a VSG of the slow PMOS
+   at -40 C. Not mended: a faster
    release (more current in MTR, or a smaller MPR) has to keep its tracking of the pair's tail,
    which the release exists for, and no such change was run. The row stays open in the pending
    list with this figure.
