@@ -3,18 +3,12 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics layout extract layout-plot test plots crossings mismatch clean
-.PRECIOUS: xschem/%.sch xschem/%.sym
+.PHONY: all netlist layout extract layout-plot test plots crossings mismatch clean
 
 all: netlist
 	signoff sim signoff/biltrac.toml wakeup --corner tt | grep -E 't_settle_us|wakeup'
 
-schematics: $(CELLS:%=xschem/%.sch)
-
 netlist: $(NETLISTS)
-
-xschem/%.sch xschem/%.sym: xschem/src/%.net xschem/draw.py
-	python3 xschem/draw.py $<
 
 build/spice/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/spice $(HOME)/.xschem
