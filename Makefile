@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout extract layout-plot test plots crossings mismatch clean
+.PHONY: all netlist layout extract layout-plot model model-params test plots crossings mismatch clean
 
 all: netlist
 	signoff sim signoff/biltrac.toml wakeup --corner tt | grep -E 't_settle_us|wakeup'
@@ -38,10 +38,28 @@ build/extracted/biltrac_ccii.trimmed.spice: build/gds/biltrac_ccii.gds layout/tr
 layout-plot: build/gds/biltrac_ccii.gds
 	$(KLAYOUT) -r doc/plot_layout.py
 
+# the real-number model under Verilator: the wake-up that the model bench runs, and 10,000 bursts
+VERILATOR := verilator --binary -Wall -Wno-DECLFILENAME
+
+model: build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_tb
+	build/model/bursts/Vbursts_tb +params=model/tt.params +bursts=10000 +seed=20261225
+
+build/model/wakeup/Vwakeup_tb: model/biltrac.sv model/wakeup_tb.sv
+	$(VERILATOR) --top-module wakeup_tb -Mdir build/model/wakeup $^
+
+build/model/bursts/Vbursts_tb: model/biltrac.sv model/bursts_tb.sv
+	$(VERILATOR) --no-sched-zero-delay --top-module bursts_tb -Mdir build/model/bursts $^
+
+# the bursts' parameter table, from the model bench's block runs at tt; committed as model/tt.params
+model-params: netlist extract build/model/wakeup/Vwakeup_tb
+	signoff sim signoff/biltrac.toml model --corner tt --out build/model/params
+	python3 benches/model.py table build/model/params/spec/model > model/tt.params.new
+	mv model/tt.params.new model/tt.params
+
 clean:
 	rm -rf build
 
-test: netlist extract
+test: netlist extract model
 	python3 -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -203,6 +203,36 @@ Two stacks of rows about one spine
    and Magic's netlist writer hung, because Metal2 tracks from the left and from the right
    met over the spine at the same heights. The core went back to one stack with merged rows.
 
+Model
+-----
+
+The real-number model (``model/biltrac.sv``) takes its parameters from four block runs at the
+corner and point of each sign-off run (``benches/model.py``). Its first forms missed the
+transistor wake-up as follows, each found by running the model bench at all five corners
+on the extracted core.
+
+One windup from the largest excursion
+   The first model let X fall back from its largest excursion after release with one time
+   constant, fitted from a tenth of it to a hundredth. At IX = 100 uA and VY = 2.0 V that
+   excursion is a fast spike of 0.17 to 0.36 V, followed by a slow tail of the other sign,
+   so the fitted constant (0.2 to 0.3 us) held the spike far too long: the model woke 37 to
+   39 % late at ss_cold and fs_hot_low and 38 % early at ff_hot. The conveyor run now tells
+   the spike from the windup (the larger excursion of the other sign after the largest, or
+   the largest itself), and X slews back from the windup onto its tail.
+
+Tail extrapolated from a tenth of the windup
+   Fitted from a tenth of the windup down, the tail mixed the last of the fast return into
+   its constant, and the model woke 10 to 18 % late at IX = 2 uA. The tail is now fitted
+   again over the decade around the level whose slope carries 1 % of IX into Z, which is
+   what decides the settling, and X returns from the windup at the largest current the
+   conveyor run shows rather than along a second exponential.
+
+rX below the resolution of a transient
+   A 10 uA step of IX in the conveyor run moved VX by 1 to 4 uV, within the transient's
+   resolution, and gave chords of -0.3 to +0.1 Ohm. The conveyor run no longer steps IX. At one
+   point VX - VY is the offset, and the burst table takes rX as the chord of VX - VY between
+   the runs at 2 and 100 uA (0.17 Ohm at 0.8 V, tt).
+
 Supply current and simulation
 -----------------------------
 
