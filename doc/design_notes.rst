@@ -203,6 +203,19 @@ Two stacks of rows about one spine
    and Magic's netlist writer hung, because Metal2 tracks from the left and from the right
    met over the spine at the same heights. The core went back to one stack with merged rows.
 
+Schematics
+----------
+
+The leaf cells were first typed out from device lists by a script, as a grid of symbols
+joined by labels. They are now drawn xschem schematics, and the device lists and the script
+are gone. Before the lists were removed, each drawn schematic was netlisted by xschem into a
+folder of its own and compared with the netlist of the typed-out schematic: with continuation
+lines joined, comment lines dropped and the instance lines sorted, the two were equal for all
+five cells (56 devices in biltrac_wake, 48 in biltrac_ccii, 31 in biltrac_bias, 29 in
+biltrac_buffer and 17 in biltrac_zmirror), with the same subcircuit line, and xschem reported
+no short or unconnected pin. The layout script reads the sizes from the core's netlist, which
+did not change, so the layout and its LVS are unchanged.
+
 Model
 -----
 
