@@ -369,16 +369,18 @@ Run time of first order
 Wake-up at fs, -40 C, 3.6 V (open)
    ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
    0.8 V and 2.52 us with VY = 2.0 V at the crossing fs, -40 C, 3.6 V (runs/crossings.md); the
-   five sign-off corners give at most 2.11 us (``.ci/run`` on commit 3429c06). Measured, from
-   the bench's node table (wakeup_nodes of that run): RDY is up at 0.4 us as elsewhere, but C,
-   and so M7 to M9, stays at VSS until about 1.5 us, where at fs, 27 C it is released at 0.5
-   us; X then still slews from the clamp. The likely cause, read from the schematic and not
-   traced node by node (cr and dr were not saved): the release waits for dr, which rises once
-   MPR conducts, and MPR's source cr is charged by MTR's 2 uA to VY plus a VSG of the slow PMOS
-   at -40 C. Not mended: a faster
-   release (more current in MTR, or a smaller MPR) has to keep its tracking of the pair's tail,
-   which the release exists for, and no such change was run. The row stays open in the pending
-   list with this figure.
+   five sign-off corners give at most 2.11 us (``.ci/run`` on commit 3429c06). A rerun of the
+   wakeup bench there with MTR, MPR and MTK's currents saved (a copy of the deck, by hand)
+   showed the cause at VY = 0.8 V: MTR gives 1.47 uA, and MTK, drawn 2 um wide and 2 um long,
+   sinks all of it with dr at 0.1 V, although it copies a sixth of MB6's 5 uA. dr then rises
+   only on the last of the reference's settling, and C is released at 1.5 us instead of 0.5 us.
+
+   Attempt 1, MTK at 4 um long (a copy of the cell, ``signoff sim`` of wakeup and startup):
+   dr rises at 0.45 us and the wake-up at VY = 0.8 V falls to 1.72 us, but at VY = 2.0 V it
+   grows to 2.63 us, because the earlier release finds B at 1.48 V against its final 2.62 V
+   and X dips to 1.0 V. The five sign-off corners gave at most 2.09 us and startup held at
+   every point. The replica that precharges B misses by 1.1 V at this crossing, so a fix must
+   start there, and no change was kept. The row stays open in the pending list.
 
 Transient operating point at -40 C and 3.6 V
    At ff and fs, -40 C, 3.6 V ngspice's optran stops ('timestep too small') at its 5 ns step at
