@@ -3,7 +3,7 @@ CELLS := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
 NETLISTS := $(CELLS:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist layout extract layout-plot model model-params test plots crossings mismatch clean
+.PHONY: all netlist layout extract layout-plot model model-params test plots datasheet crossings mismatch clean
 
 all: netlist
 	signoff sim signoff/biltrac.toml wakeup --corner tt | grep -E 't_settle_us|wakeup'
@@ -70,6 +70,10 @@ plots: netlist
 	signoff sim signoff/biltrac.toml wakeup --corner ss_cold
 	python3 doc/plot_wakeup.py $(WAKE_RUN)/ss_cold_ix_2e-06_vy_2.0/wakeup_nodes.txt doc/wakeup_ss_cold.png \
 	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, schematic"
+
+# the datasheet's tables and plots, from the last signoff run of both configurations; needs matplotlib
+datasheet:
+	python3 doc/datasheet.py build/signoff/biltrac build/signoff/ccii "signoff run on $$(git describe --always --dirty)"
 
 # the crossings of the ranges outside the sign-off corners; its table is committed, misses too
 CROSSINGS := tt_hot_low,ff_hot_low,fs_room,sf_room,fs_cold_high,sf_hot_high,ss_hot_low,ff_cold_high,ss_cold_bcs,ff_hot_wcs

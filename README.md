@@ -72,13 +72,18 @@ make test
 ```
 
 The first line sets up what the tests need beside the tools below. `make test` netlists the
-schematics, draws the core, runs the measurement tests and `signoff run` on every configuration
-in `signoff/`, and prints `signoff/pending`. `make` netlists and prints the wake-up at tt.
-`make layout` writes `build/gds/biltrac_ccii.gds`, and `make layout-plot` redraws
-`doc/ccii_core.png`. `make plots` redraws `doc/wakeup_ss_cold.png` and needs matplotlib. `make
-mismatch` (300 samples at three points) and `make crossings` (the crossings of the ranges that
-the sign-off corners leave out) run outside CI and write their tables under `runs/`. `bash
-.ci/run` does all that CI does from a clean clone.
+schematics, draws the core, builds the model and replays 10,000 bursts through it, runs the
+measurement tests and `signoff run` on every configuration in `signoff/`, and prints
+`signoff/pending`. `make` netlists and prints the wake-up at tt. `make layout` writes
+`build/gds/biltrac_ccii.gds`, and `make layout-plot` redraws `doc/ccii_core.png`. `make model`
+builds the model under Verilator and runs the burst testbench; `make model-params` makes the
+model bench's block runs at tt again and rewrites the burst testbench's table
+`model/tt.params`. `make datasheet` regenerates the datasheet's tables and plots from the
+last `signoff run` of both configurations, and `make plots` redraws
+`doc/wakeup_ss_cold.png`; both need matplotlib. `make mismatch` (300 samples at three points)
+and `make crossings` (the crossings of the ranges that the sign-off corners leave out) run
+outside CI and write their tables under `runs/`. `bash .ci/run` does all that CI does from a
+clean clone.
 
 Tools:
 
@@ -86,6 +91,7 @@ Tools:
   SIGNOFF PASS is signed off.
 - ngspice 45, with the kit's OSDI models.
 - xschem 3.4, run with the kit's xschemrc.
+- Verilator 5, for the real-number model.
 - KLayout 0.30 with the kit's PCells, and Magic and Netgen, which signoff runs for LVS and
   extraction.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`.
@@ -110,10 +116,12 @@ for the benches that break a loop or measure IZ; `biltrac` joins them.
 |---|---|
 | `xschem/` | the drawn schematics and symbols of the five leaf cells, with the reason for each size beside its device |
 | `spice/` | the hand-written top level |
+| `model/` | the real-number SystemVerilog model, its two testbenches and the burst testbench's parameter table (generated) |
 | `layout/` | the script that draws the conveyor core from the kit's PCells and the sizes in its netlist |
-| `benches/` | one ngspice deck for each bench, and `measure.py`, which turns their tables into figures |
+| `benches/` | one ngspice deck for each bench, `measure.py`, which turns their tables into figures, and `model.py`, the model bench |
+| `benches/model/` | the model bench's block runs |
 | `benches/blocks/` | block testbenches, run by hand while designing; CI does not run them |
 | `signoff/` | the configurations of the channel and of the drawn core, the locked limits and the pending list |
 | `runs/` | configurations and recorded tables of the runs made outside CI |
 | `tests/` | tests of the measurements, their inputs, and the planted faults |
-| `doc/` | design notes, design review and plots |
+| `doc/` | datasheet, design notes, design review, plots and the scripts that draw them |
