@@ -2,6 +2,7 @@ Biltrac conveyor core alone, systematic offset
 .include ../build/spice/biltrac_ccii.spice
 .include ../build/spice/biltrac_zmirror.spice
 .param vdd=3.3 vy=1.4 ix=20e-6
+.param range=0
 
 * power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -13,6 +14,9 @@ ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 venb enb0 0 0
 renb enb0 enb 1k
 cenb enb 0 1p
@@ -25,7 +29,7 @@ cpd x 0 5p
 * x sensed at x, and zo into the z mirror with its 10 kOhm sense resistor
 xdut vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
 iizm ib_zm 0 pwl(0 0 2u 0 2.002u 5u)
-xzm vdd 0 en enb zo ib_zm s biltrac_zmirror
+xzm vdd 0 en enb zo ib_zm s range biltrac_zmirror
 
 * the static state is read 12 us after EN rises in a transient from power-up, as in the
 * channel's benches, with gear at first order (maxord=1)

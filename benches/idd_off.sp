@@ -1,18 +1,22 @@
 Biltrac supply current and X, disabled after an enabled period
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=100e-6 ton=200n toff=8u
+.param range=0
 
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 {ton} 0 {ton+2n} {vdd} {toff} {vdd} {toff+2n} 0)
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}
 cpd x 0 5p
 cout out 0 2p
-xdut vdd 0 en y x out biltrac
+xdut vdd 0 en y x out range biltrac
 
 * X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
 * trtol=20, three times the default, about halves the time of the first order (design notes)

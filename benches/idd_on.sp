@@ -1,18 +1,22 @@
 Biltrac supply current, enabled
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=100e-6
+.param range=0
 
 vdd vdd 0 {vdd}
 ven en0 0 {vdd}
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}
 cpd x 0 5p
 cout out 0 2p
-xdut vdd 0 en y x out biltrac
+xdut vdd 0 en y x out range biltrac
 
 * trtol=20, three times the default, about halves the time of the first order (design notes)
 .option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16

@@ -1,6 +1,7 @@
 Biltrac Y-to-X loop gain, two injections at the X to XS joint
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6
+.param range=0
 
 * power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -8,6 +9,9 @@ ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}
@@ -15,7 +19,7 @@ cpd x 0 5p
 vprobe xs x dc 0 ac 0
 iprobe 0 xs dc 0 ac 0
 cout out 0 2p
-xdut vdd 0 en y x xs zo zo out out biltrac_open
+xdut vdd 0 en y x xs zo zo out out range biltrac_open
 
 
 * The state is first reached by a transient from power-up, read 12 us after EN rises. The

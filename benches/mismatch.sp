@@ -1,6 +1,7 @@
 Biltrac offset from mismatch, one sample
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=20e-6
+.param range=0
 
 * power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -8,12 +9,15 @@ ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}
 cpd x 0 5p
 cout out 0 2p
-xdut vdd 0 en y x out biltrac
+xdut vdd 0 en y x out range biltrac
 
 
 * the static state is read 12 us after EN rises in a transient from power-up: the ready latch

@@ -1,6 +1,7 @@
 Biltrac reference start-up on a supply ramp, then on enable
 .include cells.inc
 .param vdd=3.3 vy=1.4 ix=100e-6 ramp_us=1
+.param range=0
 .param ramp={ramp_us*1u} toff={ramp+10u} ton={toff+10u} tend={ton+10u}
 
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
@@ -8,12 +9,15 @@ ven en0 0 pwl(0 0 {ramp} {vdd} {toff} {vdd} {toff+2n} 0 {ton} 0 {ton+2n} {vdd})
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 iix 0 x {ix}
 cpd x 0 5p
 cout out 0 2p
-xdut vdd 0 en y x out biltrac
+xdut vdd 0 en y x out range biltrac
 
 * the step is at most a 2000th of the ramp, but the bound goes no lower than 1 ns: with steps of
 * up to 2 us on the 1 ms ramp, and up to 2 ns on the 1 us ramp, ngspice stopped ('timestep too

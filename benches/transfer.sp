@@ -1,6 +1,7 @@
 Biltrac transfer, OUT against IX x 10 kOhm
 .include cells.inc
 .param vdd=3.3 vy=1.4
+.param range=0
 
 * power-up: the supply ramps over 1 us, then EN rises at 2 us with a 2 ns edge
 vdd vdd 0 pwl(0 0 1u {vdd})
@@ -8,6 +9,9 @@ ven en0 0 pwl(0 0 2u 0 2.002u {vdd})
 ren en0 en 1k
 * pin and wire capacitance at EN
 cen en 0 1p
+* range select, a static pin
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
 vyy yy 0 {vy}
 ry yy y 10k
 * IX in steps of 2, 5, 10, 20, 50 and 100 uA: the first held until 12 us after EN, each other
@@ -16,7 +20,7 @@ iix 0 x pwl(0 2u 14u 2u 14.01u 5u 20u 5u 20.01u 10u 26u 10u 26.01u 20u 32u 20u
 + 32.01u 50u 38u 50u 38.01u 100u 44u 100u)
 cpd x 0 5p
 cout out 0 2p
-xdut vdd 0 en y x out biltrac
+xdut vdd 0 en y x out range biltrac
 
 
 * static states from a transient, not from operating points: the ready latch and the start-up

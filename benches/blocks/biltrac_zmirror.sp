@@ -7,6 +7,7 @@ biltrac_zmirror block testbench
 .lib cornerDIO.lib dio_tt
 .temp 27
 .param vsup=3.3 ibias=5u
+.param range=0
 
 .include ../../build/spice/biltrac_zmirror.spice
 
@@ -20,6 +21,8 @@ ven en_drive 0 dc {vsup} pwl(0 0 {ten} 0 {ten+tedge} {vsup})
 venb enb_drive 0 dc 0 pwl(0 {vsup} {ten} {vsup} {ten+tedge} 0)
 ren en_drive en 1k
 renb enb_drive enb 1k
+vrange range_drive 0 {range*vsup}
+rrange range_drive range 1k
 
 * conveyor z output, cascoded nmos sink at a 1:10 copy of a fast reference,
 * whose ratio kz is trimmed in the control section so that iz is exact
@@ -36,7 +39,7 @@ ibref 0 bref dc {ibias} pwl(0 0 {ten} 0 {ten+tedge} {ibias})
 xbd bref bref 0 0 sg13_hv_nmos w=4u l=2u m=1
 xbo ib_zm bref 0 0 sg13_hv_nmos w=4u l=2u m=1
 
-xdut vdd 0 en enb zi ib_zm s biltrac_zmirror
+xdut vdd 0 en enb zi ib_zm s range biltrac_zmirror
 
 * buffer input gate and wire
 cgate s 0 50f
