@@ -29,17 +29,22 @@ def read_table(path, columns):
 
 def read_value(path):
     """A file that holds one number."""
+    return read_values(path, 1)[0]
+
+
+def read_values(path, count):
+    """A file that holds exactly count numbers."""
     path = pathlib.Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     words = path.read_text().split()
     try:
-        value = float(words[0]) if len(words) == 1 else math.nan
+        values = [float(word) for word in words] if len(words) == count else [math.nan]
     except ValueError:
-        value = math.nan
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: not one number")
-    return value
+        values = [math.nan]
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: not {count} number{'s' if count > 1 else ''}")
+    return values
 
 
 def complex_table(path, vectors):
@@ -204,9 +209,15 @@ def main(arguments):
         elif command == "settle" and len(arguments) == 5:
             data = read_table(arguments[2], 2)
             emit(arguments[1], settling_time(data[:, 0], data[:, 1], float(arguments[3]), float(arguments[4])) * 1e6)
-        elif command == "transfer" and len(arguments) == 2:
+        elif command == "transfer" and len(arguments) in (2, 3):
             data = read_table(arguments[1], 2)
-            error, linearity = transfer_errors(data[:, 0], data[:, 1])
+            nominal = {}
+            if len(arguments) == 3:
+                resistance, reference = read_values(arguments[2], 2)
+                if resistance <= 0 or reference <= 0:
+                    raise MeasureError(f"{arguments[2]}: the resistance and the reference current must be positive")
+                nominal = {"resistance": resistance, "reference": reference}
+            error, linearity = transfer_errors(data[:, 0], data[:, 1], **nominal)
             emit("err_pct", error)
             emit("lin_pct", linearity)
         elif command == "startup" and len(arguments) == 5:
@@ -225,7 +236,7 @@ def main(arguments):
             emit("out_end_pct", 100 * abs(out[-1] / static - 1))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
-                               " | transfer TABLE | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")
+                               " | transfer TABLE [NOMINAL] | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

@@ -278,6 +278,54 @@ def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     assert measure.main(["bogus"]) == 1
 
 
+def write_low_range(tmp_path, factors):
+    currents = numpy.array([0.4e-6, 1e-6, 2e-6, 4e-6, 10e-6, 20e-6])
+    table = tmp_path / "transfer.txt"
+    numpy.savetxt(table, numpy.column_stack([currents, currents * 50e3 * numpy.array(factors)]), header="ix out")
+    return table
+
+
+def test_transfer_of_the_low_range_against_its_own_nominal(tmp_path, capsys):
+    # 2 % low at 0.4 uA and 1 % high at 10 uA, the reference point of linearity
+    table = write_low_range(tmp_path, [0.98, 1.0, 1.0, 1.0, 1.01, 1.0])
+    nominal = tmp_path / "transfer_nominal.txt"
+    nominal.write_text("50000 1e-05\n")
+    assert measure.main(["transfer", str(table), str(nominal)]) == 0
+    error, linearity = (float(line.split("=")[1]) for line in capsys.readouterr().out.split("\n")[:2])
+    assert error == pytest.approx(2.0, rel=1e-4)
+    assert linearity == pytest.approx(100 * (1 - 0.98 / 1.01), rel=1e-4)
+    # the first range's nominal on the same table: no point at 50 uA
+    assert measure.main(["transfer", str(table)]) == 1
+    capsys.readouterr()
+    # half the nominal resistance doubles the gain against it
+    nominal.write_text("25000 1e-05\n")
+    assert measure.main(["transfer", str(table), str(nominal)]) == 0
+    assert float(capsys.readouterr().out.split("\n")[0].split("=")[1]) == pytest.approx(102.0, rel=1e-4)
+
+
+def test_transfer_with_a_turned_sign_misses_by_far(tmp_path, capsys):
+    table = write_low_range(tmp_path, [-1.0] * 6)
+    nominal = tmp_path / "transfer_nominal.txt"
+    nominal.write_text("50000 1e-05\n")
+    assert measure.main(["transfer", str(table), str(nominal)]) == 0
+    error, linearity = (float(line.split("=")[1]) for line in capsys.readouterr().out.split("\n")[:2])
+    assert error == pytest.approx(200.0, rel=1e-6)
+    assert linearity == pytest.approx(0.0, abs=1e-9)
+
+
+def test_transfer_fails_on_a_missing_or_garbled_nominal(tmp_path, capsys):
+    table = write_low_range(tmp_path, [1.0] * 6)
+    nominal = tmp_path / "transfer_nominal.txt"
+    assert measure.main(["transfer", str(table), str(nominal)]) == 1
+    for text in ["", "50000\n", "50000 1e-05 3\n", "50000 ten\n", "nan 1e-05\n", "-50000 1e-05\n", "50000 0\n"]:
+        nominal.write_text(text)
+        assert measure.main(["transfer", str(table), str(nominal)]) == 1
+    # a reference current that the table does not hold
+    nominal.write_text("50000 5e-05\n")
+    assert measure.main(["transfer", str(table), str(nominal)]) == 1
+    assert "Error:" in capsys.readouterr().out
+
+
 def test_enabled_windows_follow_the_supply_and_enable():
     time = numpy.linspace(0, 40e-6, 4001)
     supply = numpy.clip(time / 10e-6, 0, 1) * 3.3
