@@ -345,3 +345,131 @@ Transient operating point at -40 C and 3.6 V
    59.5 deg, pm_buffer at least 68.7 deg. An ac run retried at 1 ns after a
    failed one still leaves ngspice's error in the log, which signoff counts as a failed run, so
    the decks keep the single 5 ns optran, which ran at every point of the five corners.
+
+Low range
+---------
+
+With RANGE high the channel reads 0.4 to 20 uA into the same 1.0 V at OUT, a transresistance
+of 50 kOhm. The Z mirror is left as it is and only its load changes: four rppd units RL1 to
+RL4, each drawn like RS (2 um by 77.11 um, 10 kOhm at tt), follow RS to VSS, and the NMOS MR
+(160 um by 0.45 um) shorts them in the first range. Since all five units are alike, the ratio
+of the two ranges holds to the matching of the units and not to the sheet resistance or the
+contacts. MR's gate is driven by a NAND of EN and RANGE (MRP1, MRP2, MRN1, MRN2, minimum
+size), so MR is on while the channel is disabled, when M9 holds S at VSS anyway, and a
+floating RANGE then draws nothing from VDD because MRN2 is off.
+
+A switched mirror ratio was set aside. A 1:5 output copy would have to take five times the
+standing current out before M4 (100 uA), would put switches into the mirror's own branches,
+and would add four times the gate of M2 to ZI, which already recovers on IZ alone at wake-up.
+The resistor costs the first range only MR's on-resistance in series with RS, and the low
+range only MR's leakage beside the four units:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Effect of MR
+     - Budget
+     - Seen
+   * - On-resistance, first range
+     - 0.1 % of 10 kOhm
+     - transfer_tt from 0.127 % to 0.040 % (the gain rose 0.087 %, 8.7 Ohm), transfer_lin
+       unchanged at 0.0756 % (tt)
+   * - Leakage at 95 C, low range
+     - 0.1 % of 0.4 uA
+     - 0.11 nA at 16 mV for a quarter of MR at ff_hot, so about 0.46 nA or 0.09 % of OUT at
+       0.4 uA. transfer_low_lin at ff_hot is 0.26 %
+
+The transfer figures are from ``signoff sim signoff/biltrac.toml transfer --corner tt`` on
+commit be60a38 and on commit ad78d43. The leakage is from an operating point of a 40 um device
+alone at each corner, run by hand, as is its on-resistance of 35 Ohm at tt. The disabled
+supply current at ff_hot and 95 C is 0.0136 uA with RANGE low, high or at half the supply
+(idd_off bench with range 0, 1 and 0.5 on commit ad78d43).
+
+The low range's figures are from ``signoff sim signoff/biltrac.toml BENCH --corner
+tt,ss_cold,ff_hot,fs_hot_low,sf_cold_low --at range=1`` with the rows' own IX and VY, on
+commit ad78d43, with the extracted core and the other cells as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - fs_hot_low
+     - sf_cold_low
+   * - transfer_low_tt
+     - 3 %
+     - 0.73 %
+     -
+     -
+     -
+     -
+   * - transfer_low_lin
+     - 3 %
+     - 0.67 %
+     - 0.77 %
+     - 0.26 %
+     - 0.41 %
+     - 1.06 %
+   * - gain_error_low
+     - 1 %
+     - 1.61 %
+     - 1.64 %
+     - 1.76 %
+     - 1.54 %
+     - 1.91 %
+   * - wakeup_low
+     - 2.5 us
+     - 2.37 us
+     - 2.62 us
+     - 2.11 us
+     - 2.10 us
+     - 2.63 us
+   * - idd_on_low
+     - 1.0 mA
+     - 0.387 mA
+     - 0.303 mA
+     - 0.523 mA
+     - 0.522 mA
+     - 0.300 mA
+
+Each figure is the worst of the row's points, always at IX = 0.4 uA for gain_error_low and
+wakeup_low. At 20 uA the gain error is at most 0.11 % and the wake-up at most 1.37 us.
+transfer_low_tt away from tt (8.8 to 9.2 %) follows the rppd spread, as in the first range.
+The first range's figures did not move except through MR: at IX = 2 uA the wake-up stayed at
+1.859 and 1.937 us (tt) and 2.106 and 2.081 us (ss_cold), the gain error at 0.077 to 0.432 %,
+pm_buffer at 69.2 to 88.4 deg and idd_on at 0.635 mA (tt), each read on both commits.
+
+Gain error of 1.9 % at IX = 0.4 uA
+   The zgain bench, which measures at the ZO/ZI joint ahead of the Z mirror, read 1.54 to 1.91 %
+   at VY = 2.0 V at every corner, and 1.03 % at ff_hot with VY = 0.8 V. At small IX the error
+   is nearly a fixed current of the conveyor, 7.6 nA at 0.4 uA and 8.6 nA at 2 uA (sf_cold_low,
+   VY = 2.0 V). A source between ZO and ZI that set ZO from 0.5 V below to 0.3 V above the level
+   the Z mirror gives it (tt, VY = 2.0 V, a copy of the zgain bench run by hand) moved the error
+   only from 1.67 to 1.40 %, so the Z mirror's level cannot cure it, and the drawn core is not
+   changed for the low range. The row stays open. transfer_low_lin, which contains this error,
+   is met.
+
+Wake-up of 2.63 us at IX = 0.4 uA
+   At ss_cold and sf_cold_low OUT settles 2.60 to 2.63 us after EN. The node table of the
+   wakeup bench (ss_cold, VY = 0.8 V, with n1, n2 and ib_zm added in a copy of the bench) shows
+   why. At release X dips to 0.39 V, as it does at IX = 2 uA, and while X recovers the conveyor
+   sources Cx dVX/dt - IX out of ZO. ZO rises 0.3 V above its level, M1 starves, MS1 and MS2
+   pull n1 and n2 to VSS, and S stays at VSS until 1.9 us after EN. X then approaches Y with a
+   tail of about 0.3 us, the same in volts as at 2 uA (0.6 mV below Y 2.2 us after EN), and at
+   0.4 uA its 5 pF turns 0.8 mV/us into 1 % of OUT. The same tail costs the first range little,
+   since its band at 2 uA is five times wider.
+
+   #. A clamp from ZI to n1, an NMOS diode (4 um by 1 um) that conducts only when n1 falls
+      below ZI, held ZO within 0.04 V of its level and let S rise 0.3 us earlier, but the last
+      exit of the band hardly moved: 2.609 us against 2.612 us at ss_cold and 2.621 us
+      against 2.629 us at sf_cold_low. Not kept.
+   #. To find whether a smaller dip at release helps, the replica that starts B was run at two
+      thirds of its current (MXM 16 um in place of 24 um). B at release moved from 1.283 V to
+      1.289 V and the wake-up from 2.612 us to 2.613 us (ss_cold). Not kept.
+
+   The tail's time constant is near Rz Cc of the drawn core (34 kOhm by 7.4 pF), which is
+   read from the figures and was not traced further. Open: the row needs a smaller release
+   transient or a faster tail in the conveyor, not a change of the Z mirror.

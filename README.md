@@ -6,12 +6,14 @@ second-generation current conveyor (CCII+) with adaptive offset cancellation hol
 anode X at VY and conveys its current IX (2 to 100 uA) to a Z mirror. The mirror copies it into a
 10 kOhm rppd, and a two-stage Miller buffer hands OUT = IX x 10 kOhm to a 2 pF ADC sampling
 capacitor. From enable, OUT settles within 1 % in at most 2.5 us, so the laser's power-control loop
-can sample every burst.
+can sample every burst. With RANGE high a low range reads 0.4 to 20 uA into the same 1.0 V, a
+transresistance of 50 kOhm.
 
 ```
   EN --> biltrac_bias: beta multiplier, start-up, ENB, RDY --5 uA copies--> every block
   Y --10k--> biltrac_ccii --ZO/ZI--> biltrac_zmirror --S--> biltrac_buffer --> OUT --|| 2 pF
   X <-- photodiode, 2 to 100 uA, 5 pF        rppd 10 kOhm at S       OUT = IX x 10 kOhm
+  RANGE --> biltrac_zmirror: 40 kOhm more below RS, OUT = IX x 50 kOhm for 0.4 to 20 uA
 ```
 
 The conveyor keeps the plan's loop: a PMOS pair, an NMOS mirror, M5 with Cc and Rz across it,
@@ -61,6 +63,17 @@ out, on commit f3b23a2 (`runs/crossings.md`). The wake-up is missed at fs, -40 C
 at IX 2 uA, VY 0.8 V), and there and at ff, -40 C, 3.6 V ngspice's operating point for the
 small-signal benches stops, so rx and both margins come only from a run by hand (pending list).
 
+The low range's rows have not been through a `.ci/run`. The figures below are from `signoff sim`
+on commit ad78d43 at the five corners, with the rows' own points (design notes, 'Low range').
+
+| Row | Limit | Worst seen | Where |
+|---|---|---|---|
+| transfer_low_tt | at most 3 % | 0.73 % | tt |
+| transfer_low_lin | at most 3 % | 1.06 % | sf_cold_low |
+| gain_error_low | at most 1 % | 1.91 %, missed | sf_cold_low, IX 0.4 uA, VY 2.0 V |
+| wakeup_low | at most 2.5 us | 2.63 us, missed | sf_cold_low, IX 0.4 uA, VY 2.0 V |
+| idd_on_low | at most 1.0 mA | 0.523 mA | ff_hot, IX 20 uA |
+
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
 
@@ -99,7 +112,8 @@ Tools:
 | EN | input | 0 or VDD | high enables; a core-voltage source needs a level shifter outside the IP |
 | Y | input | 0.8 to 2.0 V | the voltage that X follows, fed through 10 kOhm |
 | X | input/output | VY | photodiode anode, 2 to 100 uA into X, 5 pF |
-| OUT | output | 0.02 to 1.0 V | IX x 10 kOhm into 2 pF |
+| OUT | output | 0.02 to 1.0 V | IX x 10 kOhm into 2 pF, or IX x 50 kOhm with RANGE high |
+| RANGE | input | 0 or VDD | high selects the low range (0.4 to 20 uA), and it may float while EN is low |
 
 `biltrac_open` in `spice/biltrac.spice` brings out the joints X/XS, ZO/ZI and OUT/FB as two pins each,
 for the benches that break a loop or measure IZ; `biltrac` joins them.
