@@ -21,10 +21,11 @@ down at once, because 5 uA alone needs about 0.3 us
 to slew them at ss_cold.} -180 20 0 0 0.2 0.2 {}
 T {copy of M6} 800 -420 0 0 0.2 0.2 {}
 T {copy of M7, 5 uA} 800 -260 0 0 0.2 0.2 {}
-T {MS1 pulls a standing current through M1 beside IZ,
-which holds ZI at least 0.65 V below VDD at small IZ
-when hot, the room that M13 and M13c of the conveyor
-need. MS2 takes it out before M4.} 760 -80 0 0 0.2 0.2 {}
+T {MS1 pulls a standing current through M1
+beside IZ, which holds ZI at least 0.65 V
+below VDD at small IZ when hot, the room
+that M13 and M13c of the conveyor need.
+MS2 takes it out before M4.} 750 -90 0 0 0.2 0.2 {}
 T {standing current off} 460 250 0 1 0.2 0.2 {}
 T {diode, unit of
 MS1 and MS2} 640 250 0 1 0.2 0.2 {}
