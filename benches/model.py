@@ -217,8 +217,9 @@ def simulate(name, source, table, environment):
     kit = pathlib.Path(environment["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\n" + "".join(
         f"osdi {kit / model}.osdi\n" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    (folder / "run.sp").write_text(deck(source, environment["SIGNOFF_HEADER"], environment["SIGNOFF_NETLIST"],
-                                        {"vdd", "ix", "vy"}))
+    header = pathlib.Path(environment["SIGNOFF_HEADER"])
+    given = set(re.findall(r"^\.param\s+(\w+)=", header.read_text(), re.MULTILINE))
+    (folder / "run.sp").write_text(deck(source, header, environment["SIGNOFF_NETLIST"], given))
     (folder / table).unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder)
     log = (folder / "run.log").read_text(errors="replace")

@@ -1,6 +1,6 @@
 Biltrac model block run: conveyor with its wake cell, biased by the reference, into the Z mirror
 .include ../cells.inc
-.param vdd=3.3 vy=1.4 ix=20e-6
+.param vdd=3.3 vy=1.4 ix=20e-6 range=0
 
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 200n 0 202n {vdd})
@@ -17,7 +17,9 @@ xbias vdd 0 en enb rdy ib_tail ib_out ib_zm ib_buf biltrac_bias
 xccii vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
 xwake vdd 0 en enb rdy y x x a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
 vz zi zo 0
-xzm vdd 0 en enb zi ib_zm s biltrac_zmirror
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
+xzm vdd 0 en enb zi ib_zm s range biltrac_zmirror
 * the buffer's own bias diode on ib_buf
 xmbuf ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=1u
 

@@ -1,6 +1,6 @@
 Biltrac model block run: Z mirror, IZ step into S
 .include ../cells.inc
-.param vdd=3.3 ix=20e-6
+.param vdd=3.3 ix=20e-6 range=0
 
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 200n 0 202n {vdd})
@@ -12,7 +12,9 @@ xinv vdd 0 en enb inverter_bench
 ibz ib_zm 0 pwl(0 0 200n 0 400n 5u)
 * the conveyor's Z copy, drawn from ZI at 1 us
 iz zi 0 pwl(0 0 1u 0 1.002u {ix})
-xzm vdd 0 en enb zi ib_zm s biltrac_zmirror
+vrange range0 0 {range*vdd}
+rrange range0 range 1k
+xzm vdd 0 en enb zi ib_zm s range biltrac_zmirror
 * buffer input pair and wiring at S
 cs s 0 100f
 
