@@ -45,9 +45,11 @@ model: build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_tb
 	build/model/bursts/Vbursts_tb +params=model/tt.params +bursts=10000 +seed=20261225
 
 build/model/wakeup/Vwakeup_tb: model/biltrac.sv model/wakeup_tb.sv
+	@mkdir -p build/model
 	$(VERILATOR) --top-module wakeup_tb -Mdir build/model/wakeup $^
 
 build/model/bursts/Vbursts_tb: model/biltrac.sv model/bursts_tb.sv
+	@mkdir -p build/model
 	$(VERILATOR) --no-sched-zero-delay --top-module bursts_tb -Mdir build/model/bursts $^
 
 # the bursts' parameter table, from the model bench's block runs at tt; committed as model/tt.params
