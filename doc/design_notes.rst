@@ -416,13 +416,14 @@ range only MR's leakage beside the four units:
      - Budget
      - Seen
    * - On-resistance, first range
-     - 0.1 % of 10 kOhm
+     - 0.1 % of OUT at tt
      - transfer_tt from 0.127 % to 0.040 % (the gain rose 0.087 %, 8.7 Ohm), transfer_lin
-       unchanged at 0.0756 % (tt)
+       unchanged at 0.0756 % (tt). At ss, 95 C and 3.0 V it is about 15 Ohm, 0.15 % of OUT,
+       linear in IZ and so outside the linearity row, and transfer is judged at tt alone
    * - Leakage at 95 C, low range
-     - 0.1 % of 0.4 uA
-     - 0.11 nA at 16 mV for a quarter of MR at ff_hot, so about 0.46 nA or 0.09 % of OUT at
-       0.4 uA. transfer_low_lin at ff_hot is 0.26 %
+     - 0.1 % of OUT at 0.4 uA
+     - 0.11 nA at 16 mV for a quarter of MR at ff_hot, so about 0.46 nA through 40 of the 50
+       kOhm, 0.09 % of OUT at 0.4 uA. transfer_low_lin at ff_hot is 0.26 %
 
 The transfer figures are from ``signoff sim signoff/biltrac.toml transfer --corner tt`` on
 commit be60a38 and on commit ad78d43. The leakage is from an operating point of a 40 um device

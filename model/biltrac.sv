@@ -27,7 +27,7 @@ module biltrac #(
   input  real  offset,             // VX - VY at no IX (conveyor run, static)
   input  real  rx,                 // chord of VX - VY over IX (conveyor runs at both ends of IX)
   input  real  rs,                 // S / IZ (Z mirror run)
-  input  real  t_s,                // S time constant after an IZ step (Z mirror run)
+  input  real  t_s,                // IZ step to S at 63 % of its step, a delay here (Z mirror run)
   input  real  slew,               // OUT slew rate into 2 pF (buffer run)
   input  real  t_buffer,           // OUT time constant once out of slew (buffer run)
   input  real  offset_buffer,      // OUT - S (buffer run)
@@ -40,7 +40,12 @@ module biltrac #(
   output logic released
 );
 
+  localparam int DEPTH = 2048;
+
   real t_on, error;
+  real line [DEPTH];
+  int unsigned head;
+  int lag;
   real since, error_next, x_next, iz_next, s_next, out_next, pull, drive;
 
   // X: clamped, then through its spike into the windup, then slewing back onto the windup's tail
@@ -61,9 +66,11 @@ module biltrac #(
   end
 
   // Z: IX less what charges X, through the conveyor's gain; the mirror passes no negative current
+  // and S follows it t_s later, since a starved mirror passes nothing until its nodes have moved
   always_comb begin
     iz_next = since < 0.0 ? 0.0 : (ix - CX * (x_next - x) / DT) * (1.0 + gain_error);
-    s_next = s + (rs * (iz_next > 0.0 ? iz_next : 0.0) - s) * DT / t_s;
+    lag = int'(t_s / DT);
+    s_next = since < t_s ? 0.0 : rs * line[(head - lag) % DEPTH];
   end
 
   // buffer: first order, slew limited
@@ -73,6 +80,7 @@ module biltrac #(
   end
 
   always_ff @(posedge clk) begin
+    if (lag >= DEPTH) $fatal(1, "t_s of %g s is longer than the delay line", t_s);
     if (!en) begin
       t_on <= 0.0;
       error <= x_rest;
@@ -88,6 +96,8 @@ module biltrac #(
       x <= x_next;
       iz <= iz_next;
       s <= s_next;
+      line[head % DEPTH] <= iz_next > 0.0 ? iz_next : 0.0;
+      head <= head + 1;
       out <= out_next;
       ready <= t_on >= t_ready;
       released <= since >= 0.0;

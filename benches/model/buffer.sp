@@ -1,6 +1,7 @@
 Biltrac model block run: output buffer, step at its input into 2 pF
 .include ../cells.inc
-.param vdd=3.3 ix=20e-6
+.param vdd=3.3 ix=20e-6 range=0
+.param rsense={range > 0.5 ? 50e3 : 10e3}
 
 vdd vdd 0 {vdd}
 ven en0 0 pwl(0 0 200n 0 202n {vdd})
@@ -10,9 +11,9 @@ xinv vdd 0 en enb inverter_bench
 
 * the reference's copy, up by 0.4 us
 ibb ib_buf 0 pwl(0 0 200n 0 400n 5u)
-* S through the sense resistor's 10 kOhm, stepping to IX x 10 kOhm at 1 us
-vs s0 0 pwl(0 0 1u 0 1.002u {ix*10k})
-rs s0 inp 10k
+* S through the sense resistor, stepping to IX times it at 1 us
+vs s0 0 pwl(0 0 1u 0 1.002u {ix*rsense})
+rs s0 inp {rsense}
 xbuf vdd 0 en enb inp out ib_buf out biltrac_buffer
 cout out 0 2p
 
