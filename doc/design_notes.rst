@@ -491,11 +491,37 @@ Gain error of 1.9 % at IX = 0.4 uA
    The zgain bench, which measures at the ZO/ZI joint ahead of the Z mirror, read 1.54 to 1.91 %
    at VY = 2.0 V at every corner, and 1.03 % at ff_hot with VY = 0.8 V. At small IX the error
    is nearly a fixed current of the conveyor, 7.6 nA at 0.4 uA and 8.6 nA at 2 uA (sf_cold_low,
-   VY = 2.0 V). A source between ZO and ZI that set ZO from 0.5 V below to 0.3 V above the level
-   the Z mirror gives it (tt, VY = 2.0 V, a copy of the zgain bench run by hand) moved the error
-   only from 1.67 to 1.40 %, so the Z mirror's level cannot cure it, and the drawn core is not
-   changed for the low range. The row stays open. transfer_low_lin, which contains this error,
-   is met.
+   VY = 2.0 V). A source between ZO and ZI that set ZO from 0.5 V below to 0.3 V above the
+   level the Z mirror gives it (tt, VY = 2.0 V, a copy of the zgain bench run by hand, attempt
+   1) moved the error only from 1.67 to 1.40 %, so the Z mirror's level cannot cure it, and the
+   drawn core is not changed for the low range. transfer_low_lin, which contains this error, is met.
+
+   The device currents at IX = 0.4 uA and VY = 2.0 V (a copy of the zgain bench with the
+   schematic core and the currents saved, run by hand at five corners) place the error in the
+   NMOS copies. M12 and M13 agree within 0.3 nA, while M9 carries 5.7 to 7.4 nA less than M8.
+   The body effect of M9cc holds n9b 0.21 to 0.29 V below X, so M9c's source sits 1.3 to
+   1.7 mV below M8c's and M9 loses that much drain voltage. The missing current scales with
+   the current of M8 and M9, which is IB + IX. Raising n9b instead (a narrower MF) would take
+   the 0.15 V that M9cc keeps at 100 uA and ss_cold.
+
+   2. IB at a quarter: MO2 at l = 24 um in place of 6 um, in a copy of the bias netlist (no
+      RANGE switch drawn, run only with RANGE high), so ib_out and everything it feeds drop
+      to about a quarter. The error at VY = 2.0 V fell to 0.49 % at sf_cold_low and 0.61 % at
+      ff_hot (the hand copy above). The loop lost its margin, 50.4 deg at ff_hot, 52.2 deg at tt and
+      53.4 deg at ss_cold, all at IX = 0.4 uA and VY = 2.0 V, and at ss_cold and sf_cold_low
+      OUT was still outside its band at the end of the 5 us wake-up run. The pole at C falls
+      with the current of M7, and nb, which A1 is held at, falls with ib_out. Not kept.
+   3. IB at about half: MO2 at l = 12 um, the same way. The error was 0.85 % (tt), 0.84 %
+      (ss_cold), 1.04 % (ff_hot), 0.85 % (fs_hot_low) and 0.96 % (sf_cold_low) at IX = 0.4 uA
+      and VY = 2.0 V, and the wake-up at IX = 0.4 uA grew to 3.65 and 4.26 us at ss_cold and to
+      3.66 and 4.23 us at sf_cold_low (VY = 0.8 and 2.0 V). The loop was not run. Not kept.
+
+   The figures of both attempts, apart from the hand copy, are from ``signoff sim -j 3
+   signoff/biltrac.toml zgain|loop|wakeup --corner ... --at range=1 --at ix=4e-7 --at
+   vy=0.8,2.0`` with the edited bias netlist and the extracted core. The row stays open. Any
+   cut of IB slows the wake-up and the loop, so the row needs a smaller systematic error in
+   the NMOS copies of the drawn core (M9c's drain level or its cascode gain), not a lower
+   bias.
 
 Wake-up of 2.63 us at IX = 0.4 uA
    At ss_cold and sf_cold_low OUT settles 2.60 to 2.63 us after EN. The node table of the
@@ -516,5 +542,31 @@ Wake-up of 2.63 us at IX = 0.4 uA
       1.289 V and the wake-up from 2.612 us to 2.613 us (ss_cold). Not kept.
 
    The tail's time constant is near Rz Cc of the drawn core (34 kOhm by 7.4 pF), which is
-   read from the figures and was not traced further. Open: the row needs a smaller release
-   transient or a faster tail in the conveyor, not a change of the Z mirror.
+   read from the figures and was not traced further.
+
+   A copy of the wakeup bench with the schematic core and device currents saved (ss_cold,
+   VY = 0.8 V, run by hand) shows that B is precharged 0.72 V low, at 1.29 V against its final
+   2.00 V. Before release A1 is held at nb, which overshoots to 0.82 V against A1's final
+   0.77 V, so M5 sinks 26 to 30 uA from B while M11 is nearly off (0.2 to 0.4 uA). That current
+   passes through the switches into M6R, which carries 31 to 34 uA against the 7.5 uA intended.
+   MXPM also carries only 1.2 to 1.4 uA, because X at 0.78 V and xq at 0.69 V leave it 0.08 V.
+   B at release was 1.28 to 1.60 V against 2.00 to 2.10 V at ss_cold and sf_cold_low at both
+   VY. Both attempts below were copies of the wake netlist with the extracted core, run by
+   hand at ss_cold and sf_cold_low with IX = 0.4 uA and measured with ``benches/measure.py
+   settle``:
+
+   3. A PMOS copy of ib_out (MBC, 80 um by 2 um, 20 uA at tt) feeds bq through a PMOS switch
+      (MBS, gate rdyd) until release, to supply M5 instead of the replica. The wake-up was
+      2.444 and 2.524 us at ss_cold and 2.391 and 2.683 us at sf_cold_low (VY = 0.8 and
+      2.0 V), against 2.609, 2.619, 2.601 and 2.619 us for the unchanged channel (``signoff
+      sim -j 3 signoff/biltrac.toml wakeup --corner ss_cold,sf_cold_low --at range=1 --at
+      ix=4e-7 --at vy=0.8,2.0`` on commit 1ef13fc). B at 0.5 us rose only 40 to 80 mV.
+      Not kept.
+   4. The same copy at twice the size (160 um by 2 um, switch 8 um): 2.496 and 2.292 us at
+      ss_cold and 2.476 and 2.271 us at sf_cold_low. B at 0.5 us was no higher than in
+      attempt 3, so the gain comes from the copy acting during the release itself, which
+      was not traced, and at VY = 0.8 V X now dips to 0.02 V. The worst point sits at the
+      limit, and the first range's rows were not run. Not kept.
+
+   Open: B's precharge does not follow the replica while M5 is held on at nb. The row needs A1
+   and B both held at their final levels at release, which has not been built.
