@@ -1,4 +1,4 @@
-Biltrac conveyor core alone, systematic offset
+Biltrac conveyor core alone, systematic offset and drain balance
 .include ../build/spice/biltrac_ccii.spice
 .include ../build/spice/biltrac_zmirror.spice
 .param vdd=3.3 vy=1.4 ix=20e-6
@@ -44,7 +44,8 @@ if t_end < 13.999u
 else
   let k = length(time) - 1
   let offset_mv = abs(v(x)[k] - v(y)[k]) * 1e3
-  print offset_mv
+  let balance_mv = abs(v(a1)[k] - v(xdut.d4)[k]) * 1e3
+  print offset_mv balance_mv
 end
 .endc
 .end

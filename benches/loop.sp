@@ -51,7 +51,7 @@ else
   * the transient operating point steps at the default truncation tolerance, where it ran at
   * every point; at trtol=20 it stopped at some
   option trtol=7
-  optran 0 0 0 5n 10u 0
+  optran 0 0 0 5n 5u 0
   option keepopinfo
   alter vprobe ac=1
   ac dec 40 1 1g

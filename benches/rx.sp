@@ -49,7 +49,7 @@ else
   * the transient operating point steps at the default truncation tolerance, where it ran at
   * every point; at trtol=20 it stopped at some
   option trtol=7
-  optran 0 0 0 5n 10u 0
+  optran 0 0 0 5n 5u 0
   option keepopinfo
   ac lin 1 1 1
   strcmp done $curplot ac1

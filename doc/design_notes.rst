@@ -366,6 +366,21 @@ Run time of first order
    stopped at trtol=20 (ff, 95 C, 3.0 V, IX 20 uA, VY 1.4 V; sf, 95 C, 3.6 V, IX 100 uA, VY 1.4
    V), and both ran at trtol=7 by hand (offset 0.0012 mV and 0.0128 mV).
 
+Start-up bench stalled a fourth time
+   With the NAND of EN and RANGE added to the Z mirror, the start-up bench stopped ('timestep
+   too small', trouble at EN) at 0.34 ms on the 1 ms ramp at sf_cold_low, where the other nine
+   points ran. Of three changes tried on a copy of that run (the step bound halved, 1 fF at
+   every node, 10 MOhm at every node), the 1 fF is the only one that neither doubles the run
+   time nor leaks enough to fake a start, and with it all ten points start (``signoff sim
+   signoff/biltrac.toml startup`` at the five corners).
+
+Transient operating point of the small-signal benches
+   rx, loop and buffer found their operating point with a 10 us optran, about 40 s of each
+   loop and buffer run's 115 s at tt, where loop runs it twice. With 5 us the three benches
+   gave the same figures to five digits at all 50 points of the five corners (worst rx
+   0.38755 Ohm, pm_loop 60.4775 deg, pm_buffer 69.1845 deg), and each run's state check
+   against the power-up transient held, so the decks use 5 us.
+
 Wake-up at fs, -40 C, 3.6 V (open)
    ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
    0.8 V and 2.52 us with VY = 2.0 V at the crossing fs, -40 C, 3.6 V (runs/crossings.md); the

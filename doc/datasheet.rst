@@ -1,0 +1,292 @@
+Biltrac datasheet
+=================
+
+Biltrac is a monitor-photodiode current-sense channel for the burst-mode laser transmitter of
+an access-network chip, on IHP SG13G2 with sg13_hv devices. The photodiode anode drives X. A
+class-A second-generation current conveyor (CCII+) holds X at VY and conveys the photodiode
+current IX to its Z terminal, and an adaptive offset-cancellation branch keeps the drains of
+its input pair together whatever IX and VY, so the offset does not follow the signal. A
+cascoded PMOS mirror copies IZ into a 10 kOhm rppd resistor, and a two-stage Miller buffer
+drives the 2 pF sampling capacitor of the power-control loop's ADC with OUT = IX x 10 kOhm.
+EN powers the channel down between bursts, and from EN rising OUT settles within 1 % in at
+most 2.5 us, so every burst can be sampled. With RANGE high a low range reads 0.4 to 20 uA
+into the same 1.0 V, a transresistance of 50 kOhm, for weak monitor currents.
+
+Block diagram
+-------------
+
+::
+
+   EN --> biltrac_bias: beta multiplier, start-up, ENB, RDY --5 uA copies--> every cell
+   Y --10k--> biltrac_ccii --ZO/ZI--> biltrac_zmirror --S--> biltrac_buffer --> OUT --|| 2 pF
+   X <-- photodiode, 2 to 100 uA, 5 pF        rppd 10 kOhm at S       OUT = IX x 10 kOhm
+              biltrac_wake: B precharge, X clamp, slew booster, release after RDY
+   RANGE --> biltrac_zmirror: 40 kOhm more below RS, OUT = IX x 50 kOhm for 0.4 to 20 uA
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 60 22
+
+   * - Cell
+     - Function
+     - View
+   * - biltrac_bias
+     - Self-biased beta multiplier on rppd (5 uA), its start-up injector, ENB, and RDY at
+       about 0.8 of the final current
+     - schematic
+   * - biltrac_ccii
+     - The conveyor: PMOS pair with degeneration, NMOS mirror, M5 with Cc and Rz, degenerated
+       M6, equal X and Z copies with double cascodes, and the cancellation branch M14, M15
+       and M11
+     - layout, extracted
+   * - biltrac_wake
+     - Wake-up aids beside the core: the replica that starts B at its level, the X clamp,
+       the slew booster and the release chain after RDY
+     - schematic
+   * - biltrac_zmirror
+     - Wide-swing cascoded PMOS mirror from ZI into the sense resistor at S, with a standing
+       current that keeps room above ZO when hot. Four more rppd units RL1 to RL4, drawn like
+       RS, follow RS and are shorted by MR in the first range
+     - schematic
+   * - biltrac_buffer
+     - Folded-cascode PMOS pair and a weak-inversion NMOS output stage with Miller
+       compensation, as a follower from S to OUT
+     - schematic
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 20 56
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - One supply
+   * - EN
+     - input
+     - 0 or VDD
+     - High enables. A core-voltage source needs a level shifter outside the channel
+   * - Y
+     - input
+     - 0.8 to 2.0 V
+     - The voltage that X follows, fed through 10 kOhm
+   * - X
+     - input/output
+     - VY
+     - Photodiode anode, 2 to 100 uA into X (regulated to 120 uA), 5 pF
+   * - OUT
+     - output
+     - 0.02 to 1.0 V
+     - IX x 10 kOhm into 2 pF, or IX x 50 kOhm with RANGE high
+   * - RANGE
+     - input
+     - 0 or VDD
+     - High selects the low range. Change it only while EN is low, so that a wake-up follows
+       each change; it may float while EN is low
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Min
+     - Max
+     - Unit
+   * - Supply VDD
+     - 3.0
+     - 3.6
+     - V
+   * - Temperature
+     - -40
+     - 95
+     - C
+   * - Photodiode current IX, first range
+     - 2
+     - 100
+     - uA
+   * - Photodiode current IX, low range
+     - 0.4
+     - 20
+     - uA
+   * - VY
+     - 0.8
+     - 2.0
+     - V
+   * - Photodiode capacitance at X
+     - 
+     - 5
+     - pF
+   * - Load at OUT
+     - 
+     - 2
+     - pF
+
+At VDD = 3.6 V a switch whose gate swings from rail to rail sees a gate-source voltage of
+3.6 V, which is the 3.3 V rating of the sg13_hv devices plus 10 %. The channel is specified to
+the top of that supply range as it stands, and the stress must be accepted for the product's
+lifetime or the supply held at 3.3 V plus 5 %.
+
+Electrical characteristics
+--------------------------
+
+Every row of the specification is listed with its minimum, typical and maximum value over
+the sign-off corners, its limit and where its value comes from. The corners are tt (3.3 V,
+27 C), ss_cold (3.0 V, -40 C, worst-case passives), ff_hot (3.6 V, 95 C, best-case passives),
+fs_hot_low (3.0 V, 95 C) and sf_cold_low (3.0 V, -40 C). Typical is the value at tt. "Extracted
+core" means the whole channel with the conveyor core extracted from its layout (capacitance)
+and the other four cells as schematics with estimated wire loads; every transistor row was run
+that way, the IZ/IX gain error too, for which the specification asks the schematic alone.
+"Model" means the real-number model described below, with parameters from block runs at the
+same corner and point. core_offset runs the extracted core alone with its bias currents from
+the bench. The rows of the project's own configuration (drain_balance, cancel_match, x_rest,
+overrange) follow those of the specification.
+
+.. include:: datasheet_rows.rst
+
+The low range's rows (RANGE high) are the project's own, at every corner:
+
+.. include:: datasheet_rows_low.rst
+
+The IZ/IX gain error and the wake-up miss their limits at IX = 0.4 uA. The gain error is a
+nearly fixed current of the conveyor's X and Z copies (6 to 9 nA), which the first range meets
+at 2 uA, and the wake-up waits for the tail of X after release, whose slope into 5 pF must fall
+below 0.8 mV/us for a 1 % reading at 0.4 uA. The attempts on both are in the design notes.
+
+The 300-sample mismatch run outside the sign-off gives 1.33 mV at IX 20 uA, VY 1.4 V and at
+IX 100 uA, VY 2.0 V (``make mismatch``, recorded in ``runs/mismatch.md``), so the offset sigma
+meets its limit of 2.5 mV and misses the stretch limit of 1 mV. The crossings of the ranges
+that the five corners leave out are recorded in ``runs/crossings.md`` (``make crossings``).
+
+Typical curves
+--------------
+
+.. figure:: datasheet_wakeup.png
+
+   Wake-up at the point where the model's wake-up is longest: OUT of the transistor channel
+   with the extracted core, and of the model with its parameters from that corner's block
+   runs. The grey lines are the 1 % band.
+
+.. figure:: datasheet_transfer.png
+
+   OUT against IX at each corner, and its departure from IX x 10 kOhm. The spread between
+   corners is the rppd spread of the sense resistor, which the transfer rows judge at the
+   typical corner alone.
+
+.. figure:: datasheet_loop.png
+
+   Gain and phase of the Y-to-X loop with 5 pF at X at the point of least phase margin,
+   from the loop bench's two injections at the X to XS joint.
+
+Behavioural model
+-----------------
+
+``model/biltrac.sv`` is a real-number SystemVerilog model of the whole channel, stepped every
+0.5 ns (1 ns in the burst testbench). While EN is low the clamp holds X at VY + x_rest and S
+and OUT rest at 0. From EN rising:
+
+#. The reference comes up and RDY rises after t_ready. The conveyor is released t_release
+   later.
+#. X moves from x_rest through its spike (x_spike at t_spike) to the windup extreme x_dip at
+   t_dip after release. The windup then decays as x_tail exp(-t/t_windup), and X follows it
+   through a first-order loop of time constant t_loop (the loop's crossover is 1/(2 pi
+   t_loop)), slewing at no more than i_slew / Cx.
+#. VX = VY + offset + rx IX + the windup error. The Z copy carries
+   IZ = (IX - Cx dVX/dt)(1 + gain_error) once released, and no negative current.
+#. S follows rs IZ t_s later, the time that the Z mirror takes to pass a step of IZ from
+   rest.
+#. OUT follows S + offset_buffer with time constant t_buffer and slews at no more than slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 76
+
+   * - Parameter
+     - Unit
+     - Block run that gives it (``benches/model/``)
+   * - t_ready
+     - s
+     - bias: the reference alone with its receiving diodes, EN to RDY through VDD/2
+   * - t_release, x_rest, x_spike, t_spike, x_dip, t_dip
+     - s, V
+     - conveyor: the conveyor and its wake cell, biased by the reference, into the Z mirror;
+       release is C through half its final level
+   * - i_slew
+     - A
+     - conveyor: the largest Cx dVX/dt back from the windup extreme
+   * - x_tail, t_windup
+     - V, s
+     - conveyor: exponential fitted to VX over the decade around the level whose slope
+       carries 1 % of IX
+   * - t_loop
+     - s
+     - conveyor: 63 % of a 10 mV step of Y
+   * - gain_error, offset
+     - 1, V
+     - conveyor: IZ/IX - 1 and VX - VY before the step
+   * - rx
+     - Ohm
+     - conveyor runs at 2 and 100 uA: chord of VX - VY (0 at a single point, where the offset
+       holds it)
+   * - rs, t_s
+     - Ohm, s
+     - zmirror: the Z mirror alone, IZ stepped into ZI; t_s is the time to 63 % of the step
+   * - slew, t_buffer, offset_buffer
+     - V/s, s, V
+     - buffer: the buffer alone into 2 pF, its input stepped through 10 kOhm
+
+The model bench (``model`` in ``signoff/biltrac.toml``) runs the four block runs, then the
+same wake-up on the transistor channel (``benches/wakeup.sp``) and in the model under
+Verilator, and prints the model's wake-up (wakeup_us) and its difference from the transistors
+(err_pct). ``make model`` replays 10,000 bursts with seeded random IX (2 to 100 uA), VY, burst
+and gap lengths through the model, with the parameters of ``model/tt.params`` interpolated
+between the four ends of the range, and checks each reading at 2.5 us and at the end of each
+burst against IX x 10 kOhm within 1 % plus the model's own static error.
+
+Layout and area
+---------------
+
+.. figure:: ccii_core.png
+
+   The drawn conveyor core biltrac_ccii (``make layout-plot``).
+
+.. include:: datasheet_area.rst
+
+Planted faults
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 46 30
+
+   * - Fault
+     - Slip
+     - Caught by
+   * - cancellation_slip
+     - M11 drawn with the width of one unit of M15
+     - core_drain_balance, at every corner
+   * - dead_injector
+     - The start-up injector's gate drawn to VSS
+     - startup, at every corner
+   * - slow_release
+     - CRD, the release delay after RDY, drawn at ten times its area
+     - wakeup_model, at ss_cold and sf_cold_low
+   * - pair_gate_swap
+     - One segment of M2 in the layout on the gate of M1
+     - LVS of the drawn core
+
+Not signed off
+--------------
+
+Only a SIGNOFF PASS of both configurations is signed off. These items of ``signoff/pending``
+stand open:
+
+.. include:: datasheet_open.rst
