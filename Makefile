@@ -61,9 +61,18 @@ model-params: netlist extract build/model/wakeup/Vwakeup_tb
 clean:
 	rm -rf build
 
-test: netlist extract model
+# both configurations and the burst replay run side by side, since the shorter ones would
+# otherwise leave cores idle; their reports are printed in turn afterwards
+test: netlist extract build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_tb
 	python3 -m pytest -q tests
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; $(MAKE) --no-print-directory model > build/logs/model.log 2>&1 || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	cat build/logs/model.log; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # needs matplotlib; the pictures are committed under doc/

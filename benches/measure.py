@@ -186,6 +186,34 @@ def enabled_windows(time, enable, supply, share=0.9):
     return windows
 
 
+def ready_time(time, enable, ready):
+    """Time from EN rising through half its final level to RDY rising through the same level, and
+    whether RDY rose at all; a RDY that never rises gives the run's length after EN, a lower bound."""
+    time, enable, ready = (numpy.asarray(vector, float) for vector in (time, enable, ready))
+    if len(time) < 3 or numpy.any(numpy.diff(time) <= 0):
+        raise MeasureError("the transient needs rising times")
+    half = enable[-1] / 2
+    if half <= 0:
+        raise MeasureError("EN never rises")
+
+    def rising(vector):
+        above = numpy.nonzero(vector >= half)[0]
+        if not len(above):
+            return None
+        if above[0] == 0:
+            raise MeasureError("a signal starts above half of VDD")
+        index = above[0]
+        share = (half - vector[index - 1]) / (vector[index] - vector[index - 1])
+        return time[index - 1] + share * (time[index] - time[index - 1])
+
+    enabled, raised = rising(enable), rising(ready)
+    if raised is None:
+        return time[-1] - enabled, False
+    if raised <= enabled:
+        raise MeasureError("RDY rises before EN")
+    return raised - enabled, True
+
+
 def worst(values):
     """The value furthest from zero; of two equally far, the first."""
     values = list(values)
@@ -209,6 +237,12 @@ def main(arguments):
         elif command == "settle" and len(arguments) == 5:
             data = read_table(arguments[2], 2)
             emit(arguments[1], settling_time(data[:, 0], data[:, 1], float(arguments[3]), float(arguments[4])) * 1e6)
+        elif command == "ready" and len(arguments) == 2:
+            data = read_table(arguments[1], 4)
+            delay, rose = ready_time(data[:, 0], data[:, 1], data[:, 3])
+            if not rose:
+                print("note: RDY did not rise within the run, so ready_us is the run's length after EN")
+            emit("ready_us", delay * 1e6)
         elif command == "transfer" and len(arguments) in (2, 3):
             data = read_table(arguments[1], 2)
             nominal = {}
@@ -236,7 +270,7 @@ def main(arguments):
             emit("out_end_pct", 100 * abs(out[-1] / static - 1))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
-                               " | transfer TABLE [NOMINAL] | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")
+                               " | ready TABLE | transfer TABLE [NOMINAL] | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")
     except MeasureError as error:
         print(f"Error: {error}")
         return 1

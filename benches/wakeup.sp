@@ -23,10 +23,10 @@ xdut vdd 0 en y x out range biltrac
 .save v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
 .control
 set num_threads=1
-tran 2n 5u 0 4n
+tran 2n 4u 0 4n
 let t_end = time[length(time) - 1]
-if t_end < 4.999u
-  echo "the transient stopped short of 5e-6 s, at $&t_end s"
+if t_end < 3.999u
+  echo "the transient stopped short of 4e-6 s, at $&t_end s"
 else
   wrdata wakeup.txt v(out)
   wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)

@@ -119,7 +119,7 @@ def plot_transfer(run, picture):
         data = numpy.loadtxt(table, ndmin=2)
         resistance = float((table.parent / "transfer_nominal.txt").read_text().split()[0])
         current, out = data[:, 0], data[:, 1]
-        name = table.parent.name.replace("_range_1", ", low range")
+        name = re.sub(r"_range_1(\.0)?", ", low range", table.parent.name)
         style = "--" if "range_1" in table.parent.name else "-"
         top.plot(current * 1e6, out, marker="o", markersize=3, linewidth=1, linestyle=style, label=name)
         bottom.plot(current * 1e6, 100 * (out / (current * resistance) - 1), marker="o", markersize=3,

@@ -275,7 +275,7 @@ Planted faults
      - core_drain_balance, at every corner
    * - dead_injector
      - The start-up injector's gate drawn to VSS
-     - startup, at every corner
+     - ready_time, at every corner (startup reads 0 as well)
    * - slow_release
      - CRD, the release delay after RDY, drawn at ten times its area
      - wakeup_model, at ss_cold and sf_cold_low

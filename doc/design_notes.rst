@@ -374,6 +374,15 @@ Start-up bench stalled a fourth time
    time nor leaks enough to fake a start, and with it all ten points start (``signoff sim
    signoff/biltrac.toml startup`` at the five corners).
 
+   With the injector dead (the planted fault) and 1 fF at every node, the bench stopped in
+   three of its ten runs (tt on the 1 ms ramp, ss_cold on the 1 us ramp), so the fault could
+   not fail the row. With the step bound halved and 0.1 fF at every node, all ten runs of the
+   fault went through and read started = 0, and the unchanged channel started at sf_cold_low
+   and tt on the 1 ms ramp (``signoff sim`` on copies of the tree), but the fault's 1 us runs
+   took 400 s each. The fault is now aimed at ready_time, the reference alone from EN to RDY
+   (20 us, about 2 s a run): 0.16 to 0.30 us over the five corners, and with the injector dead
+   RDY does not rise within the run at any corner, which the row reads as 19.8 us.
+
 Transient operating point of the small-signal benches
    rx, loop and buffer found their operating point with a 10 us optran, about 40 s of each
    loop and buffer run's 115 s at tt, where loop runs it twice. With 5 us the three benches

@@ -338,3 +338,30 @@ def test_enabled_windows_follow_the_supply_and_enable():
     assert windows[1][1] == pytest.approx(40e-6)
     with pytest.raises(measure.MeasureError):
         measure.enabled_windows(time, numpy.zeros_like(time), supply)
+
+
+def ready_edges(enable_at, ready_at):
+    time = numpy.linspace(0, 2e-6, 2001)
+    enable = 3.3 * numpy.clip((time - enable_at) / 2e-9, 0, 1)
+    ready = 3.3 * numpy.clip((time - ready_at) / 2e-9, 0, 1)
+    return time, enable, ready
+
+
+def test_ready_time_known_answer():
+    delay, rose = measure.ready_time(*ready_edges(0.2e-6, 0.37e-6))
+    assert rose and delay == pytest.approx(0.17e-6, abs=2e-9)
+
+
+def test_ready_time_without_rdy_is_the_run_after_en():
+    time, enable, _ = ready_edges(0.2e-6, 0.37e-6)
+    delay, rose = measure.ready_time(time, enable, 0 * time)
+    assert not rose and delay == pytest.approx(1.8e-6, abs=2e-9)
+
+
+def test_ready_time_refuses_swapped_and_missing_edges():
+    with pytest.raises(measure.MeasureError):
+        measure.ready_time(*ready_edges(0.37e-6, 0.2e-6))
+    time, _, ready = ready_edges(0.2e-6, 0.37e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.ready_time(time, 0 * time, ready)
+    assert measure.main(["ready", str(CASES / "garbled_table.txt")]) == 1
