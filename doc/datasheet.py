@@ -62,7 +62,7 @@ def row_table(configurations, runs, low=False):
     for configuration, run in zip(configurations, runs):
         measured = values(run)
         for row in rows(configuration):
-            if row["name"].endswith("_low") != low:
+            if ("_low" in row["name"]) != low:
                 continue
             found = measured.get(row["name"], [])
             source = SOURCES.get(row["figure"], "extracted core")

@@ -27,52 +27,54 @@ and its failures are described in `doc/design_notes.rst`, the review in `doc/des
 
 ## Results
 
-Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 3429c06 with
-an empty HOME (`signoff run signoff/biltrac.toml`, five corners): every figure is from the
-channel with the extracted core and the other cells as schematics, which signoff reports as
-"met on the schematic". No run of the channel's rows stopped in the simulator, and both planted
-faults were caught. The verdicts were SIGNOFF OPEN for `signoff/biltrac.toml` (what failed is
-the two model rows, which are not built and stand on the pending list) and SIGNOFF PASS for
-`signoff/ccii.toml`; the lock check had nothing to compare in the clone and was not applicable
-there. The whole `.ci/run` took 26 min 37 s on eight cores.
+Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 9ca0726
+with an empty HOME, which took 28 min 59 s on eight cores (`signoff run` on both
+configurations, five corners). Every channel figure is from the whole channel with the
+conveyor core extracted from its layout and the other cells as schematics, which signoff
+reports as "met on the schematic"; the model rows are from the real-number model against that
+channel. The verdicts were SIGNOFF OPEN for `signoff/biltrac.toml`, where all that failed is
+the two low-range rows on the pending list, and SIGNOFF PASS for `signoff/ccii.toml`. Every
+planted fault was caught. The lock check had nothing to compare in the clone and was not
+applicable there. The datasheet (`doc/datasheet.rst`) lists every row with its minimum,
+typical and maximum from the same run.
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
-| wakeup | at most 2.5 us | 2.11 us | ss_cold, IX 2 uA, VY 0.8 V |
+| wakeup | at most 2.5 us | 2.10 us | ss_cold, IX 2 uA, VY 0.8 V |
 | offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V |
 | offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
 | offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.33 mV from 300 samples at each of three points (`make mismatch` on commit f3b23a2, `runs/mismatch.md`) |
 | gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
-| pm_loop | at least 55 deg | 60.5 deg | ff_hot, IX 2 uA, VY 2.0 V; all 20 points |
+| pm_loop | at least 55 deg | 60.5 deg | ff_hot, IX 2 uA, VY 2.0 V |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
 | idd_off | at most 2 uA | 0.0136 uA | ff_hot, 95 C, IX 100 uA |
-| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners; printed: X up to 264 mV above VDD while RDY is high on the 1 ms ramp at tt |
-| transfer_tt | at most 3 % | 0.13 % | tt |
+| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners |
+| transfer_tt | at most 3 % | 0.04 % | tt |
 | transfer_lin | at most 3 % | 0.16 % | sf_cold_low |
+| model_agreement | at most 20 % | 12.1 % | sf_cold_low, IX 100 uA, VY 0.8 V |
+| wakeup_model | at most 2.5 us | 2.13 us | ss_cold, IX 2 uA, VY 0.8 V |
 | drain_balance, cancel_match | at most 20 mV | 5.12 mV, 1.51 mV | ss_cold and ff_hot, IX 100 uA |
 | x_rest | at most 1000 mV | 895 mV | ss_cold, -40 C, IX 100 uA |
 | overrange | at most 0.5 mV | 0.054 mV | ss_cold, IX 120 uA, VY 0.8 V |
-| core_offset (core alone) | at most 0.5 mV | 0.023 mV | ss_cold, IX 100 uA, VY 0.8 V, `signoff/ccii.toml` in the same `.ci/run` (drc, lvs, pex and the layout fault pass) |
-| model_agreement, wakeup_model | | not measured | the model is not built |
-
-The drawn core's area is 35307 um2 (`signoff/ccii.toml` in the same run, from the layout).
-`make crossings` ran every bench at the ten crossings of the ranges that the five corners leave
-out, on commit f3b23a2 (`runs/crossings.md`). The wake-up is missed at fs, -40 C, 3.6 V (3.14 us
-at IX 2 uA, VY 0.8 V), and there and at ff, -40 C, 3.6 V ngspice's operating point for the
-small-signal benches stops, so rx and both margins come only from a run by hand (pending list).
-
-The low range's rows have not been through a `.ci/run`. The figures below are from `signoff sim`
-on commit ad78d43 at the five corners, with the rows' own points (design notes, 'Low range').
-
-| Row | Limit | Worst seen | Where |
-|---|---|---|---|
-| transfer_low_tt | at most 3 % | 0.73 % | tt |
-| transfer_low_lin | at most 3 % | 1.06 % | sf_cold_low |
+| ready_time | at most 0.5 us | 0.30 us | fs_hot_low |
+| core_offset, core_drain_balance (core alone) | at most 0.5 mV, 20 mV | 0.023 mV, 5.39 mV | ss_cold, IX 100 uA, VY 0.8 V (`signoff/ccii.toml`, drc, lvs and pex pass) |
+| transfer_low_tt | at most 3 % | 0.73 % | tt, low range |
+| transfer_low_lin | at most 3 % | 1.06 % | sf_cold_low, low range |
 | gain_error_low | at most 1 % | 1.91 %, missed | sf_cold_low, IX 0.4 uA, VY 2.0 V |
-| wakeup_low | at most 2.5 us | 2.63 us, missed | sf_cold_low, IX 0.4 uA, VY 2.0 V |
+| wakeup_low | at most 2.5 us | 2.61 us, missed | ss_cold, IX 0.4 uA, VY 2.0 V |
+| model_agreement_low | at most 20 % | 9.6 % | tt, IX 0.4 uA, VY 0.8 V |
 | idd_on_low | at most 1.0 mA | 0.523 mA | ff_hot, IX 20 uA |
+
+The drawn core's area is 35307 um2 (`signoff/ccii.toml`, from the layout), and the whole
+channel about 67000 um2, the other cells by estimate (datasheet). The two low-range rows are
+missed at IX = 0.4 uA: the conveyor's IZ/IX error is a nearly fixed 6 to 9 nA, and the
+wake-up waits for X's tail after release. Each has three or more recorded attempts in the
+design notes, and both stand on the pending list. `make crossings` ran every bench at the
+ten crossings of the ranges that the five corners leave out on commit f3b23a2
+(`runs/crossings.md`), before the drawn schematics, the model and the low range; the wake-up
+is missed at fs, -40 C, 3.6 V there (pending list).
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
