@@ -404,7 +404,16 @@ Wake-up at fs, -40 C, 3.6 V (open)
    grows to 2.63 us, because the earlier release finds B at 1.48 V against its final 2.62 V
    and X dips to 1.0 V. The five sign-off corners gave at most 2.09 us and startup held at
    every point. The replica that precharges B misses by 1.1 V at this crossing, so a fix must
-   start there, and no change was kept. The row stays open in the pending list.
+   start there, and no change was kept.
+
+   Attempt 2, MTK at 4 um long and a PMOS copy of ib_out (160 um by 2 um) feeding B through a
+   switch on rdyd until release, the copy that brought the low range's wake-up within 2.5 us
+   at ss_cold and sf_cold_low (a copy of the wake netlist, ``signoff sim runs/crossings.toml
+   wakeup --corner fs_cold_high`` at IX = 2 uA on commit 85d5b54): 1.74 us at VY = 0.8 V and
+   2.92 us at VY = 2.0 V. Attempt 3, MTK at 4 um and MTR twice as wide, so that dr rises with
+   more margin (the same run): 1.72 and 3.32 us. Neither was kept. At VY = 2.0 V the earlier
+   release only finds B further from its level, so the row needs B held at its final level at
+   release, which has not been built. The row stays open in the pending list.
 
 Transient operating point at -40 C and 3.6 V
    At ff and fs, -40 C, 3.6 V ngspice's optran stops ('timestep too small') at its 5 ns step at
