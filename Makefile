@@ -17,14 +17,18 @@ build/spice/%.spice: xschem/%.sch xschem/%.sym
 	test -s $@
 
 # the drawn conveyor core, from the kit's PCells and the sizes in its netlist
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+# The kit's PCell library writes each preprocessed PCell to <temp folder>/<name>_pre.py and deletes
+# it after loading, so two KLayouts on one temp folder can take each other's file away (both
+# configurations and their faults build side by side). Each KLayout here gets a folder of its own.
+klayout = tmp=$$(mktemp -d) || exit 1; TMPDIR=$$tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout \
+	  klayout -zz -r $(1); status=$$?; rm -rf $$tmp; exit $$status
 
 layout: build/gds/biltrac_ccii.gds
 
 build/gds/biltrac_ccii.gds: layout/ccii_core.py build/spice/biltrac_ccii.spice
 	@mkdir -p build/gds
 	rm -f $@
-	$(KLAYOUT) -r layout/ccii_core.py
+	$(call klayout,layout/ccii_core.py)
 	test -s $@
 
 # the core's extraction, less its couplings under 0.1 fF, which the benches simulate
@@ -36,7 +40,7 @@ build/extracted/biltrac_ccii.trimmed.spice: build/gds/biltrac_ccii.gds layout/tr
 
 # the picture of the drawn core, committed as doc/ccii_core.png
 layout-plot: build/gds/biltrac_ccii.gds
-	$(KLAYOUT) -r doc/plot_layout.py
+	$(call klayout,doc/plot_layout.py)
 
 # the real-number model under Verilator: the wake-up that the model bench runs, and 10,000 bursts
 VERILATOR := verilator --binary -Wall -Wno-DECLFILENAME

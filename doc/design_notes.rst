@@ -203,6 +203,14 @@ Two stacks of rows about one spine
    and Magic's netlist writer hung, because Metal2 tracks from the left and from the right
    met over the spine at the same heights. The core went back to one stack with merged rows.
 
+Two KLayouts on one temp folder
+   A clean-clone CI run on the commit that records the attempts at fs, -40 C, 3.6 V failed
+   the fault pair_gate_swap, because its build stopped: the kit's PCell library writes each
+   preprocessed PCell to the temp folder under a fixed name and deletes it after loading it,
+   and another KLayout building the core at the same time (both configurations and their faults
+   build side by side) had deleted /tmp/pnpMPA_code_pre.py first. signoff gives every tool
+   TMPDIR=/tmp. The Makefile now starts each KLayout with a temp folder of its own.
+
 Schematics
 ----------
 
