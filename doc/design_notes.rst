@@ -423,6 +423,11 @@ Wake-up at fs, -40 C, 3.6 V (open)
    release only finds B further from its level, so the row needs B held at its final level at
    release, which has not been built. The row stays open in the pending list.
 
+   ``make crossings`` on commit 4ad33a5, with the drawn schematics, the low range and the
+   bench changes since, gives 3.09 us at VY = 0.8 V and 2.51 us at VY = 2.0 V there, and the
+   low range 3.42 us (IX = 0.4 uA, VY = 0.8 V). The tail boost of attempt 5 under 'Wake-up of
+   2.63 us at IX = 0.4 uA' brought VY = 0.8 V to 1.68 us but VY = 2.0 V to 3.23 us.
+
 Transient operating point at -40 C and 3.6 V
    At ff and fs, -40 C, 3.6 V ngspice's optran stops ('timestep too small') at its 5 ns step at
    every point of rx, loop and buffer, so those crossings give no small-signal figure. With the
@@ -610,5 +615,35 @@ Wake-up of 2.63 us at IX = 0.4 uA
       was not traced, and at VY = 0.8 V X now dips to 0.02 V. The worst point sits at the
       limit, and the first range's rows were not run. Not kept.
 
-   Open: B's precharge does not follow the replica while M5 is held on at nb. The row needs A1
-   and B both held at their final levels at release, which has not been built.
+   A copy of the wakeup bench with the extracted core and the core's device currents saved
+   (ss_cold, IX = 0.4 uA, run by hand on commit 62a2fd8) shows why M11 is off at release at
+   VY = 2.0 V: the pair's tail node cs, with the wells of M1 and M2, charges at the tail's 7 uA
+   (about 0.9 pF by its slope) and is still 0.3 V short at release (2.44 V against 2.76 V), so
+   M1 and M2 carry 0.2 uA, M14 and M11 are off, and M5 pulls B down through the replica. The
+   same runs show where the time goes: OUT stays near zero until 2.1 us because ZO, pushed up
+   while X climbs back from its dip, rises past the point where the Z mirror's M1 conducts, n1
+   falls to VSS, and ZO comes down on IX alone.
+
+   5. A tail boost: a sink of two units of MB6 on ib_tail, switched by EN and by rdn, gives
+      the tail three times its current until rdn falls, some 0.05 us before release. In copies
+      of the wakeup bench run by hand at the five corners (42 points, both ranges) the
+      low range's worst was 2.39 us and the first range's 1.94 us, but at fs, -40 C, 3.6 V,
+      IX = 2 uA, VY = 2.0 V the wake-up grew from 2.51 to 3.23 us. Drawn, ``signoff sim
+      signoff/biltrac.toml wakeup startup ready idd_off idd_on model`` gave wakeup_low 2.39 us and
+      wakeup 1.94 us, but idd_off at ff_hot, 95 C stopped at 0.40 us ('timestep too small' at
+      node en). With the stack turned over (the current source on ib_tail, the switches
+      below it) that run completed, but idd_off stopped at ff_hot with IX = 2 uA, startup
+      stopped on the 1 ms ramp at sf_cold_low, wakeup_low was 2.57 us and model_agreement
+      29.3 % at ff_hot (IX = 100 uA, VY = 2.0 V). Not kept.
+
+   Three more changes were tried in the same hand-run copies at ss_cold and were not kept: the
+   replica at four times its current with switches four times as wide (B within 0.1 V of its
+   level, but the release came 0.5 us later and the wake-up took 2.95 us at VY = 0.8 V); a
+   capacitor of 0.1 to 0.4 pF on cr, so that the release waits for the pair's tail (B at
+   1.97 V against 2.00 V, but 2.84 to 3.05 us, because the release comes later); and a sink
+   from ZO of three to four units of MXN until release, which held ZO at its level before
+   release but not after it (2.57 us).
+
+   Open: the row needs the pair's tail charged, and A1 and B at their final levels, at a
+   release that does not come later, without a step in the tail current; that has not been
+   built.

@@ -71,10 +71,11 @@ The drawn core's area is 35307 um2 (`signoff/ccii.toml`, from the layout), and t
 channel about 67000 um2, the other cells by estimate (datasheet). The two low-range rows are
 missed at IX = 0.4 uA: the conveyor's IZ/IX error is a nearly fixed 6 to 9 nA, and the
 wake-up waits for X's tail after release. Each has three or more recorded attempts in the
-design notes, and both stand on the pending list. `make crossings` ran every bench at the
-ten crossings of the ranges that the five corners leave out on commit f3b23a2
-(`runs/crossings.md`), before the drawn schematics, the model and the low range; the wake-up
-is missed at fs, -40 C, 3.6 V there (pending list).
+design notes, and both stand on the pending list. `make crossings` ran every bench but the
+model at the ten crossings of the ranges that the five corners leave out on commit 4ad33a5
+(`runs/crossings.md`); both wake-up rows are missed at fs, -40 C, 3.6 V there, the low
+range's wake-up also at two hot crossings, and some rows were not measured where ngspice
+stopped (pending list).
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
