@@ -634,7 +634,16 @@ Wake-up of 2.63 us at IX = 0.4 uA
       node en). With the stack turned over (the current source on ib_tail, the switches
       below it) that run completed, but idd_off stopped at ff_hot with IX = 2 uA, startup
       stopped on the 1 ms ramp at sf_cold_low, wakeup_low was 2.57 us and model_agreement
-      29.3 % at ff_hot (IX = 100 uA, VY = 2.0 V). Not kept.
+      29.3 % at ff_hot (IX = 100 uA, VY = 2.0 V). In the first order again, with the rdn
+      switch 2 um long so that it turns off over the fall of rdn, the same ``signoff sim``
+      (wakeup, startup, idd_off and model, five corners) met every wake-up row: wakeup_low
+      2.32 us and wakeup 1.93 us, with idd_off, x_rest and startup met at every point. It
+      missed model_agreement, 28.8 % at ss_cold (IX = 100 uA, VY = 0.8 V: 0.53 us against
+      the transistors' 0.75 us) and 23.8 % at ff_hot (IX = 100 uA, VY = 2.0 V: 0.47 against
+      0.38 us). The model's conveyor run there finds X 0.33 V above Y at release and rising
+      a further 0.62 V after it, which the model's form, a windup followed by a slew onto
+      one tail, does not follow; that was not traced further. Not kept, since it fails a
+      locked row, and not run at the crossings.
 
    Three more changes were tried in the same hand-run copies at ss_cold and were not kept: the
    replica at four times its current with switches four times as wide (B within 0.1 V of its
