@@ -81,10 +81,10 @@ test: netlist extract build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_t
 
 # needs matplotlib; the pictures are committed under doc/
 WAKE_RUN := build/signoff/biltrac.sim.wakeup/spec/wakeup
-plots: netlist
+plots: netlist extract
 	signoff sim signoff/biltrac.toml wakeup --corner ss_cold
 	python3 doc/plot_wakeup.py $(WAKE_RUN)/ss_cold_ix_2e-06_vy_2.0/wakeup_nodes.txt doc/wakeup_ss_cold.png \
-	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, schematic"
+	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, extracted core"
 
 # the datasheet's tables and plots, from the last signoff run of both configurations; needs matplotlib
 datasheet:
