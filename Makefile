@@ -79,10 +79,11 @@ test: netlist extract build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_t
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# needs matplotlib; the pictures are committed under doc/
+# needs matplotlib; the pictures are committed under doc/. A missed row does not stop the plot,
+# which shows the ss_cold run whatever it measured.
 WAKE_RUN := build/signoff/biltrac.sim.wakeup/spec/wakeup
 plots: netlist extract
-	signoff sim signoff/biltrac.toml wakeup --corner ss_cold
+	-signoff sim signoff/biltrac.toml wakeup --corner ss_cold
 	python3 doc/plot_wakeup.py $(WAKE_RUN)/ss_cold_ix_2e-06_vy_2.0/wakeup_nodes.txt doc/wakeup_ss_cold.png \
 	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, extracted core"
 

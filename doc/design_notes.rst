@@ -114,9 +114,12 @@ taken together, give 1.82 us at ss_cold and 1.41 us at tt (wakeup bench).
 
 .. figure:: wakeup_ss_cold.png
 
-   Wake-up at ss_cold, IX = 2 uA, VY = 2.0 V, from the wakeup bench on the schematic (``make
-   plots``). A1 and B start near their levels, X moves little at release, and ZO, pushed to VDD
-   while M9 is off, recovers on IX alone by about 1.2 us.
+   Wake-up at ss_cold, IX = 2 uA, VY = 2.0 V, from the wakeup bench with the extracted core
+   (``make plots`` on commit 703a012; settled in 2.08 us). A1 starts at its level, but B at
+   release is 1.27 V against its final 1.98 V (see 'Wake-up of 2.63 us at IX = 0.4 uA'), so X
+   dips from 1.80 V to 1.42 V after release, and ZO, pushed to VDD while M9 is off and again
+   while X climbs back, comes down on IX by about 1.4 us. The figures in the entries below
+   were measured on the schematic, before the core was drawn.
 
 B starts at the wrong level
    Until the conveyor is released, B is joined to the drain of a half-size replica of M6 and
