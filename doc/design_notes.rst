@@ -399,7 +399,9 @@ Transient operating point of the small-signal benches
    loop and buffer run's 115 s at tt, where loop runs it twice. With 5 us the three benches
    gave the same figures to five digits at all 50 points of the five corners (worst rx
    0.38755 Ohm, pm_loop 60.4775 deg, pm_buffer 69.1845 deg), and each run's state check
-   against the power-up transient held, so the decks use 5 us.
+   against the power-up transient held, so the decks use 5 us. The time this saves was not
+   measured on its own: in the loaded ``.ci/run`` on commit 3b85fea, with both configurations
+   side by side, a loop run still took about 86 s.
 
 Wake-up at fs, -40 C, 3.6 V (open)
    ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
