@@ -161,9 +161,10 @@ nearly fixed current of the conveyor's X and Z copies (6 to 9 nA), which the fir
 at 2 uA, and the wake-up waits for the tail of X after release, whose slope into 5 pF must fall
 below 0.8 mV/us for a 1 % reading at 0.4 uA. The attempts on both are in the design notes.
 
-The 300-sample mismatch run outside the sign-off gives 1.33 mV at IX 20 uA, VY 1.4 V and at
-IX 100 uA, VY 2.0 V (``make mismatch``, recorded in ``runs/mismatch.md``), so the offset sigma
-meets its limit of 2.5 mV and misses the stretch limit of 1 mV. The crossings of the ranges
+The 300-sample mismatch run outside the sign-off gives 1.33 mV at IX 2 uA, VY 0.8 V and at
+IX 100 uA, VY 2.0 V (``make mismatch`` on commit 4ad33a5, recorded in ``runs/mismatch.md``;
+at IX 20 uA, VY 1.4 V one sample stopped, and the other 299 give 1.33 mV too), so the offset
+sigma meets its limit of 2.5 mV and misses the stretch limit of 1 mV. The crossings of the ranges
 that the five corners leave out are recorded in ``runs/crossings.md`` (``make crossings``).
 
 Typical curves

@@ -80,7 +80,10 @@ Offset sigma of 2.25 mV against the 1 mV stretch row
    and each step costs phase margin or Cc, which wake-up pays for. ``make mismatch`` records
    300 samples at three points in ``runs/mismatch.md``: on commit f3b23a2, with the extracted
    core, 1.333 mV at IX 20 uA, VY 1.4 V and 1.332 mV at IX 100 uA, VY 2.0 V; at IX 2 uA, VY
-   0.8 V one sample stopped in ngspice, and the 299 that ran give 1.333 mV.
+   0.8 V one sample stopped in ngspice, and the 299 that ran give 1.333 mV. Run again on commit
+   4ad33a5, with the drawn schematics and the low range: 1.335 mV at IX 2 uA, VY 0.8 V and
+   1.332 mV at IX 100 uA, VY 2.0 V; at IX 20 uA, VY 1.4 V one sample stopped, and the 299 that
+   ran give 1.329 mV.
 
 Loop lost at IX = 120 uA
    At ss_cold the loop let X go at 115 uA (X at 2.9 V, OUT stuck at 1.22 V). B reached VSS,

@@ -43,7 +43,7 @@ typical and maximum from the same run.
 | wakeup | at most 2.5 us | 2.10 us | ss_cold, IX 2 uA, VY 0.8 V |
 | offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V |
 | offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
-| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.33 mV from 300 samples at each of three points (`make mismatch` on commit f3b23a2, `runs/mismatch.md`) |
+| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.33 mV from 300 samples at each of three points (`make mismatch` on commit 4ad33a5, `runs/mismatch.md`) |
 | gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
 | pm_loop | at least 55 deg | 60.5 deg | ff_hot, IX 2 uA, VY 2.0 V |
