@@ -445,6 +445,27 @@ Transient operating point at -40 C and 3.6 V
    failed one still leaves ngspice's error in the log, which signoff counts as a failed run, so
    the decks keep the single 5 ns optran, which ran at every point of the five corners.
 
+Crossings on commit 4ad33a5 where ngspice stopped
+   ``make crossings`` on commit 4ad33a5 (``runs/crossings.md``) gives no figure where a run
+   stopped, so those rows read 'not measured' there. Copies of the stopped run folders were
+   run by hand with ngspice and read with ``benches/measure.py``:
+
+   - rx, loop and buffer at ff and fs, -40 C, 3.6 V (all 20 points) and loop at ff, 95 C,
+     3.0 V, IX 100 uA, VY 0.8 V, whose optran stopped at its 5 ns step, ran with a 1 ns step:
+     rx 0.13 to 0.21 Ohm, pm_loop 59.5 to 65.5 deg, pm_buffer 68.7 to 88.4 deg, each with its
+     state check held;
+   - idd_on at ss, -40 C, 3.0 V with bcs resistors, IX 100 uA ('timestep too small' at node
+     rdn at trtol=20) ran at trtol=7: 0.644 mA;
+   - wakeup_low at ss, 95 C, 3.0 V with wcs resistors, IX 0.4 uA, VY 2.0 V ('timestep too
+     small' at node en at trtol=20) ran at trtol=7: 2.76 us, a miss (pending list);
+   - startup at fs, 27 C, 3.3 V on the 1 ms ramp (stopped at node en at trtol=7) ran at
+     trtol=3 and started.
+
+   Every other run of the crossings completed. What they miss is in the pending list under
+   wakeup_crossing, wakeup_low and gain_error_low; transfer_tt and transfer_low_tt, which are
+   rows of the typical corner alone, read 11.7 % at ff_hot_wcs and ss_cold_bcs, where the
+   rppd spread sets the transresistance.
+
 Low range
 ---------
 

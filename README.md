@@ -73,9 +73,9 @@ missed at IX = 0.4 uA: the conveyor's IZ/IX error is a nearly fixed 6 to 9 nA, a
 wake-up waits for X's tail after release. Each has three or more recorded attempts in the
 design notes, and both stand on the pending list. `make crossings` ran every bench but the
 model at the ten crossings of the ranges that the five corners leave out on commit 4ad33a5
-(`runs/crossings.md`); both wake-up rows are missed at fs, -40 C, 3.6 V there, the low
-range's wake-up also at two hot crossings, and some rows were not measured where ngspice
-stopped (pending list).
+(`runs/crossings.md`); both wake-up rows are missed at fs, -40 C, 3.6 V there and the low
+range's wake-up also at two hot crossings (pending list). Where ngspice stopped there,
+signoff gives no figure; those runs were repeated by hand, as the design notes record.
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
