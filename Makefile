@@ -66,14 +66,17 @@ clean:
 	rm -rf build
 
 # both configurations and the burst replay run side by side, since the shorter ones would
-# otherwise leave cores idle; their reports are printed in turn afterwards
+# otherwise leave cores idle; the channel's, the longest, runs at normal priority and the others
+# at nice 10, so that they mostly take the cores that it leaves idle (in its fault check half of
+# them); their reports are printed in turn afterwards
 test: netlist extract build/model/wakeup/Vwakeup_tb build/model/bursts/Vbursts_tb
 	python3 -m pytest -q tests
 	@mkdir -p build/logs; pids=""; \
 	for config in $(CONFIGS); do \
-	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	  prio=10; [ $$config = signoff/biltrac.toml ] && prio=0; \
+	  nice -n $$prio signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
-	status=0; $(MAKE) --no-print-directory model > build/logs/model.log 2>&1 || status=1; \
+	status=0; nice -n 10 $(MAKE) --no-print-directory model > build/logs/model.log 2>&1 || status=1; \
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	cat build/logs/model.log; \
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \

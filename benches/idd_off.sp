@@ -19,12 +19,13 @@ cout out 0 2p
 xdut vdd 0 en y x out range biltrac
 
 * X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
-* trtol=20, three times the default, about halves the time of the first order (design notes)
+* trtol=20, three times the default, about halves the time of the first order (design notes);
+* the step is bounded at 100 ns, since the 40 us run is quiet after the enabled period
 .option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .save v(x) v(y) i(vdd)
 .control
 set num_threads=1
-tran 5n 40u 0 20n
+tran 5n 40u 0 100n
 let t_end = time[length(time) - 1]
 if t_end < 39.999u
   echo "the transient stopped short of 40e-6 s, at $&t_end s"

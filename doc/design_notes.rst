@@ -380,6 +380,18 @@ Run time of first order
    stopped at trtol=20 (ff, 95 C, 3.0 V, IX 20 uA, VY 1.4 V; sf, 95 C, 3.6 V, IX 100 uA, VY 1.4
    V), and both ran at trtol=7 by hand (offset 0.0012 mV and 0.0128 mV).
 
+``.ci/run`` at 31 min 50 s
+   The clean-clone ``.ci/run`` on commit 0a97d01 took 31 min 50 s, where the same benches had
+   taken 28 min 59 s to 29 min 54 s (commits 9ca0726 to 3b85fea). No bench or cell had changed:
+   every bench's summed run time was 7 to 12 % longer (the start-up bench 22 %), so the machine
+   ran slower. The channel's spec check is bound by the cores (its runs add up to 8 times its
+   1668 s), and its fault check (217 s) follows it with half the cores idle once the short
+   fault is caught. The core's configuration and the burst replay now run at nice 10 beside it,
+   so that they mostly take idle cores, and the disabled-current bench bounds its step at 100 ns
+   in place of 20 ns (652 against 703 s of runs at the five corners, the same figures to four
+   digits). A real cut needs fewer ngspice runs a point, for instance one transient operating
+   point for both ac runs of loop and buffer, which has not been built.
+
 Start-up bench stalled a fourth time
    With the NAND of EN and RANGE added to the Z mirror, the start-up bench stopped ('timestep
    too small', trouble at EN) at 0.34 ms on the 1 ms ramp at sf_cold_low, where the other nine
