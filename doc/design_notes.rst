@@ -388,8 +388,8 @@ Run time of first order
    1668 s), and its fault check (217 s) follows it with half the cores idle once the short
    fault is caught. The core's configuration and the burst replay now run at nice 10 beside it,
    so that they mostly take idle cores, and the disabled-current bench bounds its step at 100 ns
-   in place of 20 ns (652 against 703 s of runs at the five corners, the same figures to four
-   digits). A real cut needs fewer ngspice runs a point, for instance one transient operating
+   in place of 20 ns (652 s of runs at the five corners in ``signoff sim``, against 703 s in
+   that CI run; worst idd_off 0.013603 uA against 0.013597 uA, x_rest unchanged). A real cut needs fewer ngspice runs a point, for instance one transient operating
    point for both ac runs of loop and buffer, which has not been built.
 
 Start-up bench stalled a fourth time
