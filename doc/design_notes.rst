@@ -389,8 +389,10 @@ Run time of first order
    fault is caught. The core's configuration and the burst replay now run at nice 10 beside it,
    so that they mostly take idle cores, and the disabled-current bench bounds its step at 100 ns
    in place of 20 ns (652 s of runs at the five corners in ``signoff sim``, against 703 s in
-   that CI run; worst idd_off 0.013603 uA against 0.013597 uA, x_rest unchanged). A real cut needs fewer ngspice runs a point, for instance one transient operating
-   point for both ac runs of loop and buffer, which has not been built.
+   that CI run; worst idd_off 0.013603 uA against 0.013597 uA, x_rest unchanged). The
+   ``.ci/run`` on commit 70ae985 then took 30 min 17 s (spec 1576 s, faults 212 s), still over
+   the 30 minutes aimed at. A real cut needs fewer ngspice runs a point, for instance one
+   transient operating point for both ac runs of loop and buffer, which has not been built.
 
 Start-up bench stalled a fourth time
    With the NAND of EN and RANGE added to the Z mirror, the start-up bench stopped ('timestep
@@ -667,10 +669,11 @@ Wake-up of 2.63 us at IX = 0.4 uA
 
    5. A tail boost: a sink of two units of MB6 on ib_tail, switched by EN and by rdn, gives
       the tail three times its current until rdn falls, some 0.05 us before release. In copies
-      of the wakeup bench run by hand at the five corners (42 points, both ranges) the
-      low range's worst was 2.39 us and the first range's 1.94 us, but at fs, -40 C, 3.6 V,
+      of the wakeup bench run by hand at the five corners and at fs, -40 C, 3.6 V (42 points,
+      both ranges) the low range's worst at the corners was 2.39 us and the first range's
+      1.94 us, but at fs, -40 C, 3.6 V,
       IX = 2 uA, VY = 2.0 V the wake-up grew from 2.51 to 3.23 us. Drawn, ``signoff sim
-      signoff/biltrac.toml wakeup startup ready idd_off idd_on model`` gave wakeup_low 2.39 us and
+      signoff/biltrac.toml wakeup startup ready idd_off model`` gave wakeup_low 2.39 us and
       wakeup 1.94 us, but idd_off at ff_hot, 95 C stopped at 0.40 us ('timestep too small' at
       node en). With the stack turned over (the current source on ib_tail, the switches
       below it) that run completed, but idd_off stopped at ff_hot with IX = 2 uA, startup
@@ -690,9 +693,10 @@ Wake-up of 2.63 us at IX = 0.4 uA
    replica at four times its current with switches four times as wide (B within 0.1 V of its
    level, but the release came 0.5 us later and the wake-up took 2.95 us at VY = 0.8 V); a
    capacitor of 0.1 to 0.4 pF on cr, so that the release waits for the pair's tail (B at
-   1.97 V against 2.00 V, but 2.84 to 3.05 us, because the release comes later); and a sink
-   from ZO of three to four units of MXN until release, which held ZO at its level before
-   release but not after it (2.57 us).
+   1.97 V against 2.00 V at VY = 2.0 V, but 2.69 to 3.05 us at the two VY, because the release
+   comes later); and a sink from ZO of three to four units of MXN until release, which held ZO
+   at its level before release but not after it (2.57 to 2.59 us). The unchanged channel gave
+   2.60 and 2.61 us in the same copies.
 
    Open: the row needs the pair's tail charged, and A1 and B at their final levels, at a
    release that does not come later, without a step in the tail current; that has not been
