@@ -5,8 +5,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout extract layout-plot model model-params test plots datasheet crossings mismatch clean
 
-all: netlist
-	signoff sim signoff/biltrac.toml wakeup --corner tt | grep -E 't_settle_us|wakeup'
+# the wake-up at tt on the channel with the extracted core, as signoff sim prints it; make fails
+# unless every wake-up run printed its settling time as a number
+all: netlist extract
+	@out=$$(signoff sim signoff/biltrac.toml wakeup --corner tt 2>&1); printf '%s\n' "$$out"; \
+	runs=$$(printf '%s\n' "$$out" | grep -c '^wakeup .*: '); \
+	figures=$$(printf '%s\n' "$$out" | grep -cE '^wakeup .*: (.* )?t_settle_us=-?[0-9]'); \
+	if [ "$$runs" -eq 0 ] || [ "$$figures" -ne "$$runs" ]; then \
+	  echo "make: $$figures of $$runs wake-up runs printed a t_settle_us figure" >&2; exit 1; fi
 
 netlist: $(NETLISTS)
 
@@ -56,11 +62,13 @@ build/model/bursts/Vbursts_tb: model/biltrac.sv model/bursts_tb.sv
 	@mkdir -p build/model
 	$(VERILATOR) --no-sched-zero-delay --top-module bursts_tb -Mdir build/model/bursts $^
 
-# the bursts' parameter table, from the model bench's block runs at tt; committed as model/tt.params
+# the bursts' parameter table, from the model bench's block runs at tt; committed as model/tt.params,
+# with the two bad tables of the model's tests that are made from it
 model-params: netlist extract build/model/wakeup/Vwakeup_tb
 	signoff sim signoff/biltrac.toml model --corner tt --out build/model/params
 	python3 benches/model.py table build/model/params/spec/model > model/tt.params.new
 	mv model/tt.params.new model/tt.params
+	python3 tests/cases/make_params.py
 
 clean:
 	rm -rf build

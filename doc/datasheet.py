@@ -18,11 +18,11 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 
 CELLS = ["biltrac_bias", "biltrac_ccii", "biltrac_wake", "biltrac_zmirror", "biltrac_buffer"]
-SOURCES = {
-    "model.wakeup_us": "model",
-    "model.err_pct": "model against extracted core",
-    "core.offset_mv": "extracted core alone",
-}
+SHORT = {"biltrac_bias": "bias cell", "biltrac_ccii": "core", "biltrac_wake": "wake cell",
+         "biltrac_zmirror": "Z mirror", "biltrac_buffer": "buffer"}
+# the model bench's figures are the model's, not the transistors': what each one is, of the cells it ran
+MODEL_FIGURES = {"model.wakeup_us": "model, parameters from block runs: {}",
+                 "model.err_pct": "model against the channel: {}"}
 
 
 def rows(configuration):
@@ -40,6 +40,108 @@ def values(run):
         for line in csv.DictReader(file):
             table.setdefault(line["row"], []).append((line["where"], float(line["value"])))
     return table
+
+
+def netlists(run):
+    """The netlist column of values.csv for each row: 'schematic' where signoff ran one of the bench's
+    cells from its schematic, 'configured' (kind models) or 'layout' (kind analog) where it ran every
+    cell from the netlist that the configuration gives."""
+    table = {}
+    with open(run / "spec" / "values.csv", newline="") as file:
+        for line in csv.DictReader(file):
+            table.setdefault(line["row"], set()).add(line.get("netlist") or "")
+    return table
+
+
+def deck_cells(deck):
+    """The project's cells that a deck instantiates, through its includes and the hand-written top level."""
+    definitions, top, files = {}, [], []
+
+    def read(path):
+        if path in files or not path.is_file():
+            return
+        files.append(path)
+        inside = None
+        lines = path.read_text().splitlines()
+        joined = []
+        for line in lines:
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            else:
+                joined.append(line)
+        for line in joined:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            keyword = words[0].lower()
+            if keyword in (".include", ".inc", ".lib") and len(words) > 1:
+                read((path.parent / words[1].strip("'\"")).resolve())
+            elif keyword == ".subckt" and len(words) > 1:
+                inside = words[1].lower()
+                definitions.setdefault(inside, [])
+            elif keyword == ".ends":
+                inside = None
+            elif keyword[0] == "x":
+                names = [word for word in words[1:] if "=" not in word]
+                if names:
+                    (definitions[inside] if inside else top).append(names[-1].lower())
+
+    read(deck.resolve())
+    found, queue, seen = [], list(top), set()
+    while queue:
+        name = queue.pop(0)
+        if name in seen:
+            continue
+        seen.add(name)
+        if name in CELLS:
+            found.append(name)
+        else:
+            queue += definitions.get(name, [])
+    return [cell for cell in CELLS if cell in found]
+
+
+def bench_cells(configuration, name):
+    """The project's cells that a bench of a configuration holds: a deck's instances, or a command's cell."""
+    text = tomllib.loads((ROOT / configuration).read_text())
+    for bench in text.get("bench", []):
+        if bench["name"] == name:
+            if "deck" in bench:
+                return deck_cells(ROOT / bench["deck"])
+            cells = bench.get("cell", [])
+            return [cells] if isinstance(cells, str) else list(cells)
+    raise SystemExit(f"{configuration} has no bench {name}")
+
+
+def drawn_cells(configuration):
+    """The cells of a configuration that it simulates from their extracted layout."""
+    text = tomllib.loads((ROOT / configuration).read_text())
+    library = text.get("library", {})
+    drawn = {cell for cell in library.get("cells", []) if "layout" in library or "extracted" in library}
+    drawn |= {cell["name"] for cell in text.get("cell", []) if "layout" in cell or "extracted" in cell}
+    return drawn, set(library.get("cells", []))
+
+
+def source(configuration, figure, netlist):
+    """Where a row's figures come from, from the bench's cells and the netlist column of its run."""
+    cells = bench_cells(configuration, figure.split(".")[0])
+    drawn, listed = drawn_cells(configuration)
+    extracted = [cell for cell in cells if cell in drawn]
+    if "schematic" in netlist and not [cell for cell in cells if cell in listed and cell not in drawn]:
+        extracted = []  # a run on the schematics alone (signoff sim --schematic)
+    plain = [SHORT[cell] for cell in cells if cell not in extracted]
+    whole = len(cells) == len(CELLS)
+    if whole and extracted:
+        words = "extracted " + " and ".join(SHORT[cell] for cell in extracted) + ", other cells as schematics"
+    elif whole:
+        words = "every cell as schematic"
+    elif extracted:
+        words = ("extracted " + " and ".join(SHORT[cell] for cell in extracted)
+                 + (f", {' and '.join(plain)} as schematic" if plain else " alone"))
+    else:
+        words = ("schematic of the " if len(plain) == 1 else "schematics of the ") + " and ".join(plain) + " alone"
+    if figure in MODEL_FIGURES:
+        return MODEL_FIGURES[figure].format(words)
+    return "channel, " + words if whole else words
 
 
 def number(value):
@@ -60,12 +162,12 @@ def row_table(configurations, runs, low=False):
              "   * - Row", "     - Min", "     - Typical", "     - Max", "     - Limit", "     - Unit",
              "     - From", "     - Worst at"]
     for configuration, run in zip(configurations, runs):
-        measured = values(run)
+        measured, netlist = values(run), netlists(run)
         for row in rows(configuration):
             if ("_low" in row["name"]) != low:
                 continue
             found = measured.get(row["name"], [])
-            source = SOURCES.get(row["figure"], "extracted core")
+            origin = source(configuration, row["figure"], netlist.get(row["name"], set()))
             if not found:
                 cells = ["not measured"] * 3
                 worst = "no value in this run"
@@ -77,7 +179,7 @@ def row_table(configurations, runs, low=False):
                 pick = max if "max" in row else min
                 worst = pick(found, key=lambda item: item[1])[0]
             lines += [f"   * - {row['name']}", *[f"     - {cell}" for cell in cells], f"     - {limit(row)}",
-                      f"     - {row.get('unit', '')}", f"     - {source}", f"     - {worst}"]
+                      f"     - {row.get('unit', '')}", f"     - {origin}", f"     - {worst}"]
     return "\n".join(lines) + "\n"
 
 

@@ -141,14 +141,17 @@ Electrical characteristics
 Every row of the specification is listed with its minimum, typical and maximum value over
 the sign-off corners, its limit and where its value comes from. The corners are tt (3.3 V,
 27 C), ss_cold (3.0 V, -40 C, worst-case passives), ff_hot (3.6 V, 95 C, best-case passives),
-fs_hot_low (3.0 V, 95 C) and sf_cold_low (3.0 V, -40 C). Typical is the value at tt. "Extracted
-core" means the whole channel with the conveyor core extracted from its layout (capacitance)
-and the other four cells as schematics with estimated wire loads; every transistor row was run
-that way, the IZ/IX gain error too, for which the specification asks the schematic alone.
-"Model" means the real-number model described below, with parameters from block runs at the
-same corner and point. core_offset runs the extracted core alone with its bias currents from
-the bench. The rows of the project's own configuration (drain_balance, cancel_match, x_rest,
-overrange) follow those of the specification.
+fs_hot_low (3.0 V, 95 C) and sf_cold_low (3.0 V, -40 C). Typical is the value at tt. The From
+column names what the row's bench simulated, from the netlist column of the run's values and
+the cells that the bench instantiates. The channel's transistor rows run the whole channel with
+the conveyor core extracted from its layout (capacitance) and the other four cells as
+schematics with estimated wire loads, the IZ/IX gain error too, for which the specification
+asks the schematic alone. ready_time runs the bias cell alone as a schematic. core_offset and
+core_drain_balance run the extracted core with the Z mirror's schematic at ZO and its bias
+currents from the bench. The model rows are the real-number model described below, with
+parameters from block runs at the same corner and point. The rows of the project's own
+configuration (drain_balance, cancel_match, x_rest, overrange, ready_time) follow those of the
+specification.
 
 .. include:: datasheet_rows.rst
 

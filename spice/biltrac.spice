@@ -14,6 +14,19 @@ cw_rdy RDY VSS 20f
 cw_zm ib_zm VSS 30f
 cw_buf ib_buf VSS 40f
 cw_s S VSS 30f
+* the wake cell's joins to the core, by estimate, since no floor plan gives the distance: the wake
+* cell, about 85 um on a side (7200 um2 in the datasheet's area table), sits on the core's top
+* edge, where all its ports leave within 17 um of the left corner (layout/ccii_core.py), so each
+* join runs about 100 um, 10 fF. On X this is only the wire from the core's edge to the wake cell;
+* the core's own X wiring is in its extraction
+cw_wa1 a1 VSS 10f
+cw_wb b VSS 10f
+cw_wc c VSS 10f
+cw_wnb nb VSS 10f
+cw_wvnc vnc VSS 10f
+cw_wvpc vpc VSS 10f
+cw_wx X VSS 10f
+cw_wy Y VSS 10f
 .ends biltrac_open
 
 .subckt biltrac VDD VSS EN Y X OUT RANGE

@@ -163,6 +163,17 @@ def test_bursts_catch_a_slow_windup():
     assert "failures = 0" not in result.stdout and "miss:" in result.stdout
 
 
+def test_cases_follow_the_committed_table(tmp_path):
+    # both bad tables are made from model/tt.params by tests/cases/make_params.py
+    sys.path.insert(0, str(CASES))
+    import make_params
+
+    make_params.main(tmp_path)
+    for name in ("model_short_row.params", "model_slow_windup.params"):
+        made = (tmp_path / name).read_text()
+        assert made == (CASES / name).read_text(), f"{name} is stale: python3 tests/cases/make_params.py"
+
+
 def test_bursts_refuse_a_short_table():
     result = bursts(CASES / "model_short_row.params")
     assert result.returncode != 0

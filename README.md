@@ -90,16 +90,19 @@ make test
 The first line sets up what the tests need beside the tools below. `make test` netlists the
 schematics, draws the core, builds the model and replays 10,000 bursts through it, runs the
 measurement tests and `signoff run` on every configuration in `signoff/`, and prints
-`signoff/pending`. `make` netlists and prints the wake-up at tt. `make layout` writes
+`signoff/pending`. `make` netlists the schematics, draws and extracts the core, and prints the
+wake-up at tt from `signoff sim` (the wakeup bench on the channel with the extracted core, not a
+sign-off); it fails when any of those runs prints no settling time. `make layout` writes
 `build/gds/biltrac_ccii.gds`, and `make layout-plot` redraws `doc/ccii_core.png`. `make model`
 builds the model under Verilator and runs the burst testbench; `make model-params` makes the
 model bench's block runs at tt again and rewrites the burst testbench's table
-`model/tt.params`. `make datasheet` regenerates the datasheet's tables and plots from the
+`model/tt.params`, and from it the two bad tables of the model's tests (`tests/cases/`).
+`make datasheet` regenerates the datasheet's tables and plots from the
 last `signoff run` of both configurations, and `make plots` redraws
 `doc/wakeup_ss_cold.png`; both need matplotlib. `make mismatch` (300 samples at three points)
 and `make crossings` (the crossings of the ranges that the sign-off corners leave out) run
 outside CI and write their tables under `runs/`. `bash .ci/run` does all that CI does from a
-clean clone.
+clean clone: `make`, then `make test`.
 
 Tools:
 
