@@ -27,7 +27,7 @@ iix 0 x {ix}
 cpd x 0 5p
 
 * x sensed at x, and zo into the z mirror with its 10 kOhm sense resistor
-xdut vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
+xdut vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc d4 cz biltrac_ccii
 iizm ib_zm 0 pwl(0 0 2u 0 2.002u 5u)
 xzm vdd 0 en enb zo ib_zm s range biltrac_zmirror
 

@@ -2,8 +2,8 @@
 
 .subckt biltrac_open VDD VSS EN Y X XS ZO ZI OUT FB RANGE
 xbias VDD VSS EN ENB RDY ib_tail ib_out ib_zm ib_buf biltrac_bias
-xccii VDD VSS EN ENB Y X XS ZO ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
-xwake VDD VSS EN ENB RDY Y X XS a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
+xccii VDD VSS EN ENB Y X XS ZO ib_tail ib_out a1 b c nb vnc vpc d4 cz biltrac_ccii
+xwake VDD VSS EN ENB RDY Y X XS ZO a1 b c d4 cz nb vnc vpc ib_tail ib_out biltrac_wake
 xzm VDD VSS EN ENB ZI ib_zm S RANGE biltrac_zmirror
 xbuf VDD VSS EN ENB S FB ib_buf OUT biltrac_buffer
 

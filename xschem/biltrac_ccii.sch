@@ -28,6 +28,8 @@ C {iopin.sym} 7400 480 0 0 {name=p12 lab=c}
 C {opin.sym} 7400 540 0 0 {name=p13 lab=nb}
 C {opin.sym} 7400 600 0 0 {name=p14 lab=vnc}
 C {opin.sym} 7400 660 0 0 {name=p15 lab=vpc}
+C {iopin.sym} 7400 720 0 0 {name=p16 lab=d4}
+C {iopin.sym} 7400 780 0 0 {name=p17 lab=cz}
 N -240 0 7000 0 {}
 N -240 880 7000 880 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 800 0 0 {name=MN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

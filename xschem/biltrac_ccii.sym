@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -10 100 -10 100 340 -100 340 -100 -10 {}
+P 4 5 -100 -10 100 -10 100 380 -100 380 -100 -10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VDD dir=inout}
 L 4 120 10 100 10 {}
 T {VDD} 90 4 0 1 0.2 0.2 {}
@@ -56,5 +56,11 @@ T {vnc} 90 284 0 1 0.2 0.2 {}
 B 5 117.5 307.5 122.5 312.5 {name=vpc dir=out}
 L 4 120 310 100 310 {}
 T {vpc} 90 304 0 1 0.2 0.2 {}
-T {@symname} 0 345 0 0 0.25 0.25 {}
+B 5 117.5 327.5 122.5 332.5 {name=d4 dir=inout}
+L 4 120 330 100 330 {}
+T {d4} 90 324 0 1 0.2 0.2 {}
+B 5 117.5 347.5 122.5 352.5 {name=cz dir=inout}
+L 4 120 350 100 350 {}
+T {cz} 90 344 0 1 0.2 0.2 {}
+T {@symname} 0 385 0 0 0.25 0.25 {}
 T {@name} -100 -30 0 0 0.25 0.25 {}

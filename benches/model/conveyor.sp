@@ -14,8 +14,8 @@ iix 0 x {ix}
 cpd x 0 5p
 
 xbias vdd 0 en enb rdy ib_tail ib_out ib_zm ib_buf biltrac_bias
-xccii vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
-xwake vdd 0 en enb rdy y x x a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
+xccii vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc d4 cz biltrac_ccii
+xwake vdd 0 en enb rdy y x x zo a1 b c d4 cz nb vnc vpc ib_tail ib_out biltrac_wake
 vz zi zo 0
 vrange range0 0 {range*vdd}
 rrange range0 range 1k
