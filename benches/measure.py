@@ -214,6 +214,16 @@ def ready_time(time, enable, ready):
     return raised - enabled, True
 
 
+def end_error_pct(end, static):
+    """How far OUT at the end of a run lies from its static value of the same run, in percent of the latter."""
+    end, static = float(end), float(static)
+    if not math.isfinite(end):
+        raise MeasureError(f"the output at the end is {end:g} V")
+    if not (math.isfinite(static) and static > 0):
+        raise MeasureError(f"the static output is {static:g} V")
+    return 100 * abs(end / static - 1)
+
+
 def worst(values):
     """The value furthest from zero; of two equally far, the first."""
     values = list(values)
@@ -265,9 +275,7 @@ def main(arguments):
                 emit("x_over_vdd_mv", largest_while(x - supply, ready, 0.5 * supply[-1]) * 1e3)
             else:
                 print("note: RDY never rose, so X has no level after RDY to compare with VDD")
-            if static <= 0:
-                raise MeasureError(f"the static output is {static:g} V")
-            emit("out_end_pct", 100 * abs(out[-1] / static - 1))
+            emit("out_end_pct", end_error_pct(out[-1], static))
         else:
             raise MeasureError("usage: measure.py loop PREFIX VOLTAGE_TABLE CURRENT_TABLE | settle NAME TABLE START BAND"
                                " | ready TABLE | transfer TABLE [NOMINAL] | startup TABLE STATIC_VALUE WITHIN_US LEAST_UA")

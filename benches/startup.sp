@@ -23,10 +23,12 @@ xdut vdd 0 en y x out range biltrac
 * up to 2 us on the 1 ms ramp, and up to 2 ns on the 1 us ramp, ngspice stopped ('timestep too
 * small') where the ready latch and the release flip
 .tran {ramp_us*2n} {tend} 0 {max(1n, ramp_us*0.5n)}
-* the same flips need every node to have 100 MOhm to ground, at most 36 nA a node, and the
-* default truncation tolerance (trtol=7): the other benches' trtol=20 stopped on the 1 ms ramp;
-* 1 fF at every node, since with 0.1 fF sf_cold_low stopped at 0.34 ms on the 1 ms ramp
-.option method=gear maxord=1 trtol=7 reltol=1e-4 rshunt=1e8 cshunt=1e-15
+* the same flips need the default truncation tolerance (trtol=7): the other benches' trtol=20
+* stopped on the 1 ms ramp; 1 fF at every node, since with 0.1 fF sf_cold_low stopped at 0.34 ms
+* on the 1 ms ramp. 1 TOhm from every node to ground as in every bench, at most 3.6 pA a node, so
+* that only the start-up injector starts the reference: the 100 MOhm once used here, 36 nA a
+* node, seeds it, and with the injector dead brought RDY up 3.89 us after EN (review R27)
+.option method=gear maxord=1 trtol=7 reltol=1e-4 rshunt=1e12 cshunt=1e-15
 .save @n.xdut.xopen.xbias.xmo1.nsg13_hv_nmos[ids] v(en) v(vdd) v(x) v(out) v(xdut.xopen.rdy)
 .control
 set num_threads=1

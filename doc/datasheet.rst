@@ -148,7 +148,7 @@ that way, the IZ/IX gain error too, for which the specification asks the schemat
 "Model" means the real-number model described below, with parameters from block runs at the
 same corner and point. core_offset runs the extracted core alone with its bias currents from
 the bench. The rows of the project's own configuration (drain_balance, cancel_match, x_rest,
-overrange) follow those of the specification.
+overrange, startup_out_end) follow those of the specification.
 
 .. include:: datasheet_rows.rst
 
@@ -160,6 +160,15 @@ The IZ/IX gain error and the wake-up miss their limits at IX = 0.4 uA. The gain 
 nearly fixed current of the conveyor's X and Z copies (6 to 9 nA), which the first range meets
 at 2 uA, and the wake-up waits for the tail of X after release, whose slope into 5 pF must fall
 below 0.8 mV/us for a 1 % reading at 0.4 uA. The attempts on both are in the design notes.
+
+The reference's start-up is shown with 1 TOhm from every node to ground (``rshunt=1e12``, as
+in every bench): ``signoff sim signoff/biltrac.toml startup`` at the five corners, on commit
+80604ff with the start-up rows added, ramps the supply over 1 us and over 1 ms with EN high,
+then takes EN low and high again, in the first range at IX = 100 uA and in the low range at
+20 uA. All 20 runs start (startup, startup_low), and OUT at the end lies within 0.0006 % of
+its value from power-up (startup_out_end, startup_out_end_low, at most 1 %). Earlier runs of
+this bench had 100 MOhm at every node, which seeds the reference, and no longer stand. On the
+1 ms ramp X rises up to 55 mV above VDD while RDY is high (sf_cold_low); no row judges it.
 
 The 300-sample mismatch run outside the sign-off gives 1.33 mV at IX 2 uA, VY 0.8 V and at
 IX 100 uA, VY 2.0 V (``make mismatch`` on commit 4ad33a5, recorded in ``runs/mismatch.md``;
@@ -276,7 +285,8 @@ Planted faults
      - core_drain_balance, at every corner
    * - dead_injector
      - The start-up injector's gate drawn to VSS
-     - ready_time, at every corner (startup reads 0 as well)
+     - ready_time, at every corner; startup and startup_low read 0 at all 20 points as well,
+       with 1 TOhm at every node (design notes, 'Start-up shown without shunts')
    * - slow_release
      - CRD, the release delay after RDY, drawn at ten times its area
      - wakeup_model, at ss_cold and sf_cold_low

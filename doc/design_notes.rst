@@ -277,7 +277,8 @@ Operating points that did not converge
 
 Start-up bench stalled on the 1 ms ramp
    ngspice's step control failed where the ready latch flips, near 1.5 V of supply. The
-   start-up bench alone uses a 1 GOhm shunt on every node, at most 3.6 nA a node.
+   start-up bench alone then used a 1 GOhm shunt on every node, at most 3.6 nA a node (now
+   1 TOhm, as in every bench: 'Start-up shown without shunts' below).
 
 Transient operating points lost with the extracted core
    With the extracted core, whose netlist holds some 600 coupling capacitors down to 1 aF,
@@ -333,9 +334,10 @@ Loop margin at IX = 2 uA refused: X beside Y in the core's spine
 
 Start-up bench stalled again on the 1 ms ramp
    After the core was resized the 1 ms ramp stalled near 1.5 V of supply at tt and ff_hot,
-   with 1 GOhm shunts and with 0.1 fF shunts alike. The start-up bench alone now uses 100 MOhm
-   from every node to ground, at most 36 nA a node. The enable window of the start-up row
-   still needs the reference within 0.5 us, so a leakage start does not count.
+   with 1 GOhm shunts and with 0.1 fF shunts alike. The start-up bench alone then used 100 MOhm
+   from every node to ground, at most 36 nA a node, which seeds the reference; it now has 1 TOhm
+   ('Start-up shown without shunts' below). The enable window of the start-up row still needs
+   the reference within 0.5 us, so a leakage start does not count.
 
 
 Start-up bench stalled a third time, and the dead-injector fault
@@ -410,6 +412,40 @@ Start-up bench stalled a fourth time
    took 400 s each. The fault is now aimed at ready_time, the reference alone from EN to RDY
    (20 us, about 2 s a run): 0.16 to 0.30 us over the five corners, and with the injector dead
    RDY does not rise within the run at any corner, which the row reads as 19.8 us.
+
+Start-up shown without shunts (review R27)
+   The start-up bench had 100 MOhm from every node to ground (``rshunt=1e8``), 36 nA a node at
+   3.6 V, which seeds the reference: with the injector dead the ready bench saw RDY 3.89 us
+   after EN at 1e8 and never at 1e12 (review R27). The bench now sets rshunt=1e12 like every
+   other deck (1 TOhm, at most 3.6 pA a node; the buffer's block bench sets 1e15 and the bias
+   cell's none), with its step bound, trtol=7 and cshunt=1e-15 as before. No bench numerics
+   and no device of the bias cell had to change: the injector starts the reference alone.
+
+   ``signoff sim signoff/biltrac.toml startup --corner tt,ss_cold,ff_hot,sf_cold_low,fs_hot_low
+   -j 2`` on commit 80604ff with this entry's bench and rows ran 20 runs with no ngspice stop:
+   both ramps (ramp_us 1 and 1000) in the first range at IX = 100 uA and in the low range at
+   IX = 20 uA, its full scale. Every run reads started = 1. OUT at the end, after EN fell and
+   rose again, lies at most 0.00051 % from its static value of the same run in the first range
+   (sf_cold_low, 1 ms) and 0.00029 % in the low range (fs_hot_low, 1 ms), against the rows'
+   1 % (startup_out_end, startup_out_end_low). The low range runs at 20 uA because at 100 uA
+   its OUT sits at the rail (3.0 V at tt) and the figure means nothing (1.02 % at tt, 1 ms).
+   X rose above VDD while RDY was high on the 1 ms ramp only: 55.3 mV at sf_cold_low, 50.1 mV
+   at ss_cold, 24.0 mV at tt in the first range, 18.6 mV and 11.5 mV (sf_cold_low, ff_hot) in
+   the low range; this is printed (x_over_vdd_mv) and no row judges it. The runs took 89 to
+   293 s each and 31 min 32 s for the twenty, two at a time on a machine shared with other
+   runs (load up to 23): the 1 us ramp 191 to 229 s, the 1 ms ramp 89 to 93 s at ff_hot and
+   fs_hot_low and 164 to 293 s at the cold corners and tt. startup_out_end reads the runs of
+   the startup row; the low range's two rows add ten runs, about 31 minutes of one core
+   (1851 s summed here), to a run of the configuration.
+
+   The ready bench at the five corners gives 0.156 to 0.296 us (fs_hot_low), 2 to 3 s a run,
+   7.5 s in all. With the dead_injector patch applied to a copy of the tree, RDY does not rise
+   within the ready bench's 20 us at any corner (ready_time reads 19.8 us against 0.5 us,
+   9.8 s in all), and the start-up bench reads started = 0 at all 20 points, with OUT at the
+   end 97.0 to 102.2 % from its static value (19 min 0 s for the twenty, 31 to 196 s a run).
+   At ff_hot and fs_hot_low on the 1 ms ramp the dead reference still comes up on the devices'
+   own leakage during the ramp (RDY at 0.78 ms, VDD 2.81 V, at ff_hot), but not again within
+   the 10 us after EN falls and rises.
 
 Transient operating point of the small-signal benches
    rx, loop and buffer found their operating point with a 10 us optran, about 40 s of each

@@ -268,6 +268,63 @@ def test_startup_command_line(tmp_path, capsys):
     assert measure.main(arguments + ["0.5", "2.5"]) == 1
 
 
+def test_end_error_known_answers_either_way():
+    # 1 % low and 1 % high read alike; a ratio taken the wrong way up reads 1.0101 %, not 1 %
+    assert measure.end_error_pct(0.99, 1.0) == pytest.approx(1.0, rel=1e-9)
+    assert measure.end_error_pct(1.01, 1.0) == pytest.approx(1.0, rel=1e-9)
+    assert measure.end_error_pct(1.0, 0.99) == pytest.approx(100 / 99, rel=1e-9)
+    # half and twice the static value: 50 % and 100 %, so a factor of 2 cannot pass
+    assert measure.end_error_pct(0.5, 1.0) == pytest.approx(50.0, rel=1e-9)
+    assert measure.end_error_pct(1.0, 0.5) == pytest.approx(100.0, rel=1e-9)
+    # an output with its sign turned is 200 % off
+    assert measure.end_error_pct(-1.0, 1.0) == pytest.approx(200.0, rel=1e-9)
+    assert measure.end_error_pct(3.0, 3.0) == 0.0
+
+
+def test_end_error_refuses_a_static_value_that_is_not_positive():
+    for static in [0.0, -1.0, math.nan, math.inf]:
+        with pytest.raises(measure.MeasureError):
+            measure.end_error_pct(1.0, static)
+    with pytest.raises(measure.MeasureError):
+        measure.end_error_pct(math.nan, 1.0)
+
+
+def test_startup_command_line_judges_out_at_its_end(tmp_path, capsys):
+    # OUT ends 0.5 % above the static value of 2 V; a missing, garbled, zero or negative static value fails
+    time = numpy.linspace(0, 30e-6, 3001)
+    supply = numpy.clip(time / 1e-6, 0, 1) * 3.3
+    enable = numpy.where((time > 10e-6) & (time < 15e-6), 0.0, supply)
+    on = (time > 1.2e-6) & (time < 10e-6) | (time > 15.2e-6)
+    current = numpy.where(on, 5e-6, 0.0)
+    ready = numpy.where(on, supply, 0.0)
+    out = numpy.where(on, 2.0, 0.0)
+    out[-1] = 2.01
+    table = tmp_path / "startup.txt"
+    numpy.savetxt(table, numpy.column_stack(
+        [column for vector in (current, enable, supply, supply - 1.0, out, ready) for column in (time, vector)]))
+    static = tmp_path / "static.txt"
+    static.write_text("2.0\n")
+    arguments = ["startup", str(table), str(static), "0.5", "2.5"]
+    assert measure.main(arguments) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
+    assert float(figures["out_end_pct"]) == pytest.approx(0.5, rel=1e-5)
+    static.write_text("1.0\n")
+    assert measure.main(arguments) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
+    assert float(figures["out_end_pct"]) == pytest.approx(101.0, rel=1e-5)
+    for text in ["0\n", "-2.0\n", "2.0 2.0\n", "two\n"]:
+        static.write_text(text)
+        assert measure.main(arguments) == 1
+        assert "Error:" in capsys.readouterr().out
+    static.unlink()
+    assert measure.main(arguments) == 1
+    assert "Error:" in capsys.readouterr().out
+    # a table that lacks the column of OUT
+    static.write_text("2.0\n")
+    numpy.savetxt(table, numpy.column_stack([time, current] * 5))
+    assert measure.main(arguments) == 1
+
+
 def test_command_line_prints_figures_and_fails_on_bad_input(tmp_path, capsys):
     table = tmp_path / "transfer.txt"
     table.write_text("# ix out\n2e-6 0.0202\n50e-6 0.5\n100e-6 1.0\n")

@@ -50,7 +50,7 @@ typical and maximum from the same run.
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
 | idd_off | at most 2 uA | 0.0136 uA | ff_hot, 95 C, IX 100 uA |
-| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners |
+| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners; that run had 100 MOhm at every node, which seeds the reference; with 1 TOhm, since, both ranges start at every point and OUT ends within 0.0006 % of its static value (`signoff sim`, design notes 'Start-up shown without shunts') |
 | transfer_tt | at most 3 % | 0.04 % | tt |
 | transfer_lin | at most 3 % | 0.16 % | sf_cold_low |
 | model_agreement | at most 20 % | 12.1 % | sf_cold_low, IX 100 uA, VY 0.8 V |
