@@ -18,6 +18,9 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out range biltrac
 
+* the supply level, for the headroom of X
+.csparam vsup={vdd}
+
 * X charges 5 pF on IX alone once disabled, at 2 uA about 0.4 V/us, so the window is late
 * trtol=20, three times the default, about halves the time of the first order (design notes);
 * the step is bounded at 100 ns, since the 40 us run is quiet after the enabled period
@@ -35,7 +38,9 @@ else
   meas tran vy_end find v(y) at=40u
   let idd_ua = -idd_avg * 1e6
   let x_rest_mv = abs(vx_end - vy_end) * 1e3
-  print idd_ua x_rest_mv vx_end
+  meas tran x_max max v(x)
+  let x_headroom_mv = (vsup - x_max) * 1e3
+  print idd_ua x_rest_mv vx_end x_headroom_mv
 end
 .endc
 .end

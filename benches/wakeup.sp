@@ -18,6 +18,9 @@ cpd x 0 5p
 cout out 0 2p
 xdut vdd 0 en y x out range biltrac
 
+* the supply level, for the headroom of X
+.csparam vsup={vdd}
+
 * trtol=20, three times the default, about halves the time of the first order (design notes)
 .option method=gear maxord=1 trtol=20 reltol=1e-4 rshunt=1e12 cshunt=1e-16
 .save v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
@@ -29,6 +32,9 @@ if t_end < 3.999u
   echo "the transient stopped short of 4e-6 s, at $&t_end s"
 else
   wrdata wakeup.txt v(out)
+  meas tran x_max max v(x)
+  let x_headroom_mv = (vsup - x_max) * 1e3
+  print x_headroom_mv
   wrdata wakeup_nodes.txt v(out) v(x) v(xdut.zo) v(xdut.xopen.s) v(xdut.xopen.rdy) v(xdut.xopen.a1) v(xdut.xopen.b) v(xdut.xopen.c)
 end
 .endc

@@ -69,9 +69,11 @@ XMHN1 hob hc VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 XMHP2 ho hob VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1 m=1
 XMHN2 ho hob VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1 m=1
 
-* ZO sinks a full copy of the clamp's current until handover, so the Z mirror sees IX throughout
+* ZO sinks a full copy of the clamp's current from enable to handover, so the Z mirror sees IX
+* throughout; while disabled the Z mirror's diode would pass it from VDD
 XMZS zs xq VSS VSS sg13_hv_nmos w=64u l=1u ng=8 m=1
-XMZR ZO hob zs VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XMZE ze EN zs VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
+XMZR ZO hob ze VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
 
 * A1, Cc's plate and D4 joined until release, so that M5 matches M11 and Cc charges directly
 XMSA a1 rdyb d4 VSS sg13_hv_nmos w=10u l=0.45u ng=1 m=1
