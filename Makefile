@@ -1,6 +1,6 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-DRAWN := biltrac_bias biltrac_ccii biltrac_zmirror biltrac_buffer
-NETLISTS := $(DRAWN:%=build/spice/%.spice) build/spice/biltrac_wake.spice
+DRAWN := biltrac_bias biltrac_ccii biltrac_wake biltrac_zmirror biltrac_buffer
+NETLISTS := $(DRAWN:%=build/spice/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist layout extract layout-plot model model-params test plots datasheet crossings mismatch clean
@@ -15,11 +15,6 @@ all: netlist extract
 	  echo "make: $$figures of $$runs wake-up runs printed a t_settle_us figure" >&2; exit 1; fi
 
 netlist: $(NETLISTS)
-
-# the wake cell is a hand-written subcircuit
-build/spice/biltrac_wake.spice: spice/biltrac_wake.spice
-	@mkdir -p build/spice
-	cp $< $@
 
 build/spice/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/spice $(HOME)/.xschem
