@@ -29,7 +29,10 @@ cpd x 0 5p
 * x sensed at x, and zo into the z mirror with its 10 kOhm sense resistor
 xdut vdd 0 en enb y x x zo ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
 iizm ib_zm 0 pwl(0 0 2u 0 2.002u 5u)
-xzm vdd 0 en enb zo ib_zm s range biltrac_zmirror
+* RDY as the reference gives it, 0.3 us after EN
+vrdy rdy0 0 pwl(0 0 2.3u 0 2.302u {vdd})
+rrdy rdy0 rdy 1k
+xzm vdd 0 en enb zo ib_zm s range rdy biltrac_zmirror
 
 * the static state is read 12 us after EN rises in a transient from power-up, as in the
 * channel's benches, with gear at first order (maxord=1)

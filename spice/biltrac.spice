@@ -4,7 +4,7 @@
 xbias VDD VSS EN ENB RDY ib_tail ib_out ib_zm ib_buf biltrac_bias
 xccii VDD VSS EN ENB Y X XS ZO ib_tail ib_out a1 b c nb vnc vpc biltrac_ccii
 xwake VDD VSS EN ENB RDY Y X XS a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
-xzm VDD VSS EN ENB ZI ib_zm S RANGE biltrac_zmirror
+xzm VDD VSS EN ENB ZI ib_zm S RANGE RDY biltrac_zmirror
 xbuf VDD VSS EN ENB S FB ib_buf OUT biltrac_buffer
 
 * estimated wire loads, 0.1 fF/um of metal 2 over the block distances; the nets of the drawn

@@ -53,10 +53,54 @@ T {unit of RS} 3100 410 0 0 0.2 0.2 {}
 T {8.7 Ohm at tt against
 10 kOhm, 0.46 nA off
 at ff_hot} 2040 300 0 1 0.2 0.2 {}
-T {RANGE reaches MR only while EN is high, so MR is
-on and RANGE may float while disabled, with no path
-from VDD.} 2040 -60 0 0 0.2 0.2 {}
-T {minimum size} 2380 500 0 0 0.2 0.2 {}
+T {MR is on while disabled, when M9 holds S at VSS,
+and off in the low range once the range input
+below has taken RANGE high.} 2040 -60 0 0 0.2 0.2 {}
+T {range input} 3440 -180 0 0 0.35 0.35 {}
+T {latch, open while RDY is low} 4780 -180 0 0 0.35 0.35 {}
+T {weak pull-down, 2.7 uA
+at most, none while
+disabled} 3380 420 0 0 0.2 0.2 {}
+T {sampling pull-down, only
+while EN is high and RDY
+low: takes an open pin
+that floated high below
+the falling threshold
+before RDY rises} 3380 800 0 0 0.2 0.2 {}
+T {long, 40 to 65 uA} 3560 600 0 0 0.2 0.2 {}
+T {long, so that RANGE at
+mid-supply draws 3 uA
+at most} 3880 -20 0 0 0.2 0.2 {}
+T {short, switches only} 3880 100 0 0 0.2 0.2 {}
+T {short, switches only} 3880 220 0 0 0.2 0.2 {}
+T {long, as MT1} 3880 340 0 0 0.2 0.2 {}
+T {no path from VDD
+while disabled} 3880 460 0 0 0.2 0.2 {}
+T {falling threshold,
+0.34 VDD at tt} 4380 -20 0 0 0.2 0.2 {}
+T {rising threshold,
+0.53 VDD at tt} 4380 220 0 0 0.2 0.2 {}
+T {st high, the first
+range, while disabled} 4380 460 0 0 0.2 0.2 {}
+T {RDY inverted; NMOS
+2 um long, so that it
+leaks little while
+disabled} 4880 -20 0 0 0.2 0.2 {}
+T {pass st while RDY
+is low, minimum size} 4880 240 0 0 0.2 0.2 {}
+T {latch; PMOS 2 um
+long, leaks little
+while disabled} 5280 -20 0 0 0.2 0.2 {}
+T {close the latch from
+RDY rising until EN
+falls, minimum size} 5280 220 0 0 0.2 0.2 {}
+T {latch; NMOS 2 um
+long, leaks little
+while disabled} 5680 -20 0 0 0.2 0.2 {}
+T {MR's gate 10 to 17 ns
+after EN; NMOS 2 um
+long, leaks little
+while disabled} 6080 -20 0 0 0.2 0.2 {}
 N -200 -500 20 -500 {}
 N 20 -500 480 -500 {}
 N 480 -500 720 -500 {}
@@ -68,8 +112,7 @@ N 720 560 980 560 {}
 N 980 560 1620 560 {}
 N 1620 560 1840 560 {}
 N 1840 560 2060 560 {}
-N 2060 560 2340 560 {}
-N 2340 560 2580 560 {}
+N 2060 560 2580 560 {}
 N 20 -500 20 -270 {}
 N 20 -270 20 -240 {}
 N 480 -500 480 -430 {}
@@ -170,23 +213,15 @@ N 2060 230 2060 560 {}
 N 2100 200 2140 200 {}
 N 2140 200 2140 290 {}
 N 2140 290 2200 290 {}
-N 2200 290 2260 290 {}
-N 2260 200 2260 230 {}
-N 2420 200 2420 230 {}
-N 2260 200 2260 170 {}
-N 2420 200 2420 170 {}
-N 2260 170 2340 170 {}
-N 2340 170 2420 170 {}
-N 2420 170 2460 170 {}
-N 2260 260 2260 290 {}
-N 2420 260 2420 290 {}
-N 2260 290 2340 290 {}
-N 2340 290 2420 290 {}
-N 2340 290 2340 320 {}
-N 2340 380 2340 400 {}
-N 2340 400 2340 420 {}
-N 2340 450 2340 480 {}
-N 2340 480 2340 560 {}
+N 3820 30 3820 90 {}
+N 3820 150 3820 210 {}
+N 3820 270 3820 330 {}
+N 3820 390 3820 450 {}
+N 4820 30 4820 70 {}
+N 5220 30 5220 70 {}
+N 5620 30 5620 70 {}
+N 6020 30 6020 70 {}
+N 3520 650 3520 710 {}
 C {iopin.sym} -200 -500 0 1 {name=p0 lab=VDD}
 C {iopin.sym} -200 560 0 1 {name=p1 lab=VSS}
 C {ipin.sym} -200 -240 0 0 {name=p2 lab=EN}
@@ -195,6 +230,7 @@ C {iopin.sym} -200 0 0 1 {name=p4 lab=ZI}
 C {ipin.sym} -200 -150 0 0 {name=p5 lab=ib_zm}
 C {opin.sym} 2700 0 0 0 {name=p6 lab=S}
 C {ipin.sym} -200 440 0 0 {name=p7 lab=RANGE}
+C {ipin.sym} -200 480 0 0 {name=p8 lab=RDY}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -400 0 1 {name=M1 l=1u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1420 -240 0 1 {name=M3 l=1u w=160u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1400 -240 1 1 {name=l1 sig_type=std_logic lab=VDD}
@@ -235,14 +271,109 @@ C {lab_wire.sym} 2580 280 1 0 {name=l16 sig_type=std_logic lab=sl2}
 C {lab_wire.sym} 2580 360 1 0 {name=l17 sig_type=std_logic lab=sl3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2080 200 0 1 {name=MR l=0.45u w=160u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_wire.sym} 2200 290 0 0 {name=l18 sig_type=std_logic lab=rg}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2240 230 0 0 {name=MRP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2440 230 0 1 {name=MRP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2460 170 0 1 {name=l19 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 2220 230 0 0 {name=l20 sig_type=std_logic lab=EN}
-C {lab_pin.sym} 2460 230 0 1 {name=l21 sig_type=std_logic lab=RANGE}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2320 350 0 0 {name=MRN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 350 0 0 {name=l22 sig_type=std_logic lab=RANGE}
-C {lab_pin.sym} 2340 350 3 0 {name=l23 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 2340 400 0 0 {name=l24 sig_type=std_logic lab=rn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2320 450 0 0 {name=MRN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 450 0 0 {name=l25 sig_type=std_logic lab=EN}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 360 0 0 {name=MPD l=40u w=0.3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 360 0 0 {name=l30 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3520 360 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 330 0 1 {name=l32 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3520 390 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 620 0 0 {name=MPB1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 620 0 0 {name=l106 sig_type=std_logic lab=rdyb}
+C {lab_pin.sym} 3520 620 0 1 {name=l107 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 590 0 1 {name=l108 sig_type=std_logic lab=RANGE}
+C {lab_wire.sym} 3520 680 1 0 {name=l109 sig_type=std_logic lab=pb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 740 0 0 {name=MPB2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3480 740 0 0 {name=l110 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3520 740 0 1 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3520 770 0 1 {name=l112 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 0 0 0 {name=MT1 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 0 0 0 {name=l34 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3820 0 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 3820 -30 0 1 {name=l36 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3820 60 1 0 {name=l37 sig_type=std_logic lab=tp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3800 120 0 0 {name=MT2 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3780 120 0 0 {name=l38 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3820 120 0 1 {name=l39 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 3820 180 1 0 {name=l40 sig_type=std_logic lab=st}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 240 0 0 {name=MT4 l=1u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 240 0 0 {name=l41 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3820 240 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3820 300 1 0 {name=l43 sig_type=std_logic lab=tn}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 360 0 0 {name=MT5 l=8u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 360 0 0 {name=l44 sig_type=std_logic lab=RANGE}
+C {lab_pin.sym} 3820 360 0 1 {name=l45 sig_type=std_logic lab=VSS}
+C {lab_wire.sym} 3820 420 1 0 {name=l46 sig_type=std_logic lab=tf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 480 0 0 {name=MTE l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3780 480 0 0 {name=l47 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 3820 480 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3820 510 0 1 {name=l49 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 0 0 0 {name=MT3 l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4280 0 0 0 {name=l50 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4320 0 0 1 {name=l51 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 -30 0 1 {name=l52 sig_type=std_logic lab=tp}
+C {lab_pin.sym} 4320 30 0 1 {name=l53 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 240 0 0 {name=MT6 l=16u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4280 240 0 0 {name=l54 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4320 240 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4320 210 0 1 {name=l56 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 270 0 1 {name=l57 sig_type=std_logic lab=tn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4300 480 0 0 {name=MTP l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4280 480 0 0 {name=l58 sig_type=std_logic lab=EN}
+C {lab_pin.sym} 4320 480 0 1 {name=l59 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 450 0 1 {name=l60 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4320 510 0 1 {name=l61 sig_type=std_logic lab=st}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 0 0 0 {name=MLI1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 0 0 0 {name=l62 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 4820 0 0 1 {name=l63 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 -30 0 1 {name=l64 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 4820 50 1 0 {name=l65 sig_type=std_logic lab=rdyb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 100 0 0 {name=MLI2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 100 0 0 {name=l66 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 4820 100 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 130 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4800 300 0 0 {name=MLN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4780 300 0 0 {name=l69 sig_type=std_logic lab=rdyb}
+C {lab_pin.sym} 4820 300 0 1 {name=l70 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4820 270 0 1 {name=l71 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4820 330 0 1 {name=l72 sig_type=std_logic lab=lt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4800 420 0 0 {name=MLP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4780 420 0 0 {name=l73 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 4820 420 0 1 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 4820 390 0 1 {name=l75 sig_type=std_logic lab=st}
+C {lab_pin.sym} 4820 450 0 1 {name=l76 sig_type=std_logic lab=lt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 0 0 0 {name=MLP2 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5180 0 0 0 {name=l77 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 5220 0 0 1 {name=l78 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5220 -30 0 1 {name=l79 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 5220 50 1 0 {name=l80 sig_type=std_logic lab=lq}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 100 0 0 {name=MLN2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5180 100 0 0 {name=l81 sig_type=std_logic lab=lt}
+C {lab_pin.sym} 5220 100 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5220 130 0 1 {name=l83 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5200 300 0 0 {name=MLN4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5180 300 0 0 {name=l84 sig_type=std_logic lab=RDY}
+C {lab_pin.sym} 5220 300 0 1 {name=l85 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5220 270 0 1 {name=l86 sig_type=std_logic lab=lf}
+C {lab_pin.sym} 5220 330 0 1 {name=l87 sig_type=std_logic lab=lt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5200 420 0 0 {name=MLP4 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5180 420 0 0 {name=l88 sig_type=std_logic lab=rdyb}
+C {lab_pin.sym} 5220 420 0 1 {name=l89 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5220 390 0 1 {name=l90 sig_type=std_logic lab=lf}
+C {lab_pin.sym} 5220 450 0 1 {name=l91 sig_type=std_logic lab=lt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5600 0 0 0 {name=MLP3 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5580 0 0 0 {name=l92 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 5620 0 0 1 {name=l93 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 5620 -30 0 1 {name=l94 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 5620 50 1 0 {name=l95 sig_type=std_logic lab=lf}
+C {sg13g2_pr/sg13_hv_nmos.sym} 5600 100 0 0 {name=MLN3 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5580 100 0 0 {name=l96 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 5620 100 0 1 {name=l97 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 5620 130 0 1 {name=l98 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 6000 0 0 0 {name=MRP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5980 0 0 0 {name=l99 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 6020 0 0 1 {name=l100 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 6020 -30 0 1 {name=l101 sig_type=std_logic lab=VDD}
+C {lab_wire.sym} 6020 50 1 0 {name=l102 sig_type=std_logic lab=rg}
+C {sg13g2_pr/sg13_hv_nmos.sym} 6000 100 0 0 {name=MRN l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 5980 100 0 0 {name=l103 sig_type=std_logic lab=lq}
+C {lab_pin.sym} 6020 100 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 6020 130 0 1 {name=l105 sig_type=std_logic lab=VSS}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -100 -10 100 -10 100 170 -100 170 -100 -10 {}
+P 4 5 -100 -10 100 -10 100 190 -100 190 -100 -10 {}
 B 5 117.5 7.5 122.5 12.5 {name=VDD dir=inout}
 L 4 120 10 100 10 {}
 T {VDD} 90 4 0 1 0.2 0.2 {}
@@ -32,5 +32,8 @@ T {S} 90 124 0 1 0.2 0.2 {}
 B 5 -122.5 147.5 -117.5 152.5 {name=RANGE dir=in}
 L 4 -120 150 -100 150 {}
 T {RANGE} -90 144 0 0 0.2 0.2 {}
-T {@symname} 0 175 0 0 0.25 0.25 {}
+B 5 -122.5 167.5 -117.5 172.5 {name=RDY dir=in}
+L 4 -120 170 -100 170 {}
+T {RDY} -90 164 0 0 0.2 0.2 {}
+T {@symname} 0 195 0 0 0.25 0.25 {}
 T {@name} -100 -30 0 0 0.25 0.25 {}

@@ -23,6 +23,9 @@ ren en_drive en 1k
 renb enb_drive enb 1k
 vrange range_drive 0 {range*vsup}
 rrange range_drive range 1k
+* RDY low for .op, so that the range latch follows RANGE
+vrdy rdy_drive 0 dc 0 pwl(0 0 {ten+0.3u} 0 {ten+0.3u+tedge} {vsup})
+rrdy rdy_drive rdy 1k
 
 * conveyor z output, cascoded nmos sink at a 1:10 copy of a fast reference,
 * whose ratio kz is trimmed in the control section so that iz is exact
@@ -39,7 +42,7 @@ ibref 0 bref dc {ibias} pwl(0 0 {ten} 0 {ten+tedge} {ibias})
 xbd bref bref 0 0 sg13_hv_nmos w=4u l=2u m=1
 xbo ib_zm bref 0 0 sg13_hv_nmos w=4u l=2u m=1
 
-xdut vdd 0 en enb zi ib_zm s range biltrac_zmirror
+xdut vdd 0 en enb zi ib_zm s range rdy biltrac_zmirror
 
 * buffer input gate and wire
 cgate s 0 50f

@@ -19,7 +19,7 @@ xwake vdd 0 en enb rdy y x x a1 b c nb vnc vpc ib_tail ib_out biltrac_wake
 vz zi zo 0
 vrange range0 0 {range*vdd}
 rrange range0 range 1k
-xzm vdd 0 en enb zi ib_zm s range biltrac_zmirror
+xzm vdd 0 en enb zi ib_zm s range rdy biltrac_zmirror
 * the buffer's own bias diode on ib_buf
 xmbuf ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=1u
 

@@ -14,7 +14,10 @@ ibz ib_zm 0 pwl(0 0 200n 0 400n 5u)
 iz zi 0 pwl(0 0 1u 0 1.002u {ix})
 vrange range0 0 {range*vdd}
 rrange range0 range 1k
-xzm vdd 0 en enb zi ib_zm s range biltrac_zmirror
+* RDY as the reference gives it, 0.3 us after EN
+vrdy rdy0 0 pwl(0 0 500n 0 502n {vdd})
+rrdy rdy0 rdy 1k
+xzm vdd 0 en enb zi ib_zm s range rdy biltrac_zmirror
 * buffer input pair and wiring at S
 cs s 0 100f
 
