@@ -46,7 +46,8 @@ Block diagram
    * - biltrac_zmirror
      - Wide-swing cascoded PMOS mirror from ZI into the sense resistor at S, with a standing
        current that keeps room above ZO when hot. Four more rppd units RL1 to RL4, drawn like
-       RS, follow RS and are shorted by MR in the first range
+       RS, follow RS and are shorted by MR in the first range. The range input, a Schmitt
+       trigger and a latch that RDY closes, drives MR
      - schematic
    * - biltrac_buffer
      - Folded-cascode PMOS pair and a weak-inversion NMOS output stage with Miller
@@ -86,9 +87,22 @@ Pins
      - IX x 10 kOhm into 2 pF, or IX x 50 kOhm with RANGE high
    * - RANGE
      - input
-     - 0 or VDD
-     - High selects the low range. Change it only while EN is low, so that a wake-up follows
-       each change; it may float while EN is low
+     - below 0.3 VDD or above 0.6 VDD
+     - High selects the low range. Read while RDY is low and held until EN falls; an open pin
+       reads as the first range
+
+RANGE is a Schmitt input with its rising threshold at 0.52 to 0.56 VDD and its falling
+threshold at 0.32 to 0.35 VDD over the sign-off corners. It is read from EN rising, or from the
+supply ramping with EN high, until the reference raises RDY 0.16 to 0.30 us later, and it is
+held from then until EN falls, so a change while EN is high takes effect at the next wake-up. A
+level between the thresholds when EN rises reads as the first range. While EN is high and RDY
+is low, a pull-down of 40 to 64 uA takes an open pin of 1 pF from VDD below the falling
+threshold within 55 ns, and after RDY a weak pull-down of at most 2.7 uA holds it there, so an
+open pin reads as the first range. Neither pull-down conducts while EN is low, when the pin may
+float. RANGE at 0.3, 0.45 or 0.6 VDD while enabled adds at most 5.3 uA to the supply current,
+VDD and the pin together. The thresholds and currents are from the range_level bench at the
+five corners on commit 17a2b6a, the pull-downs' timing from hand runs of the Z mirror alone
+(design notes, 'RANGE between the rails').
 
 Operating conditions
 --------------------
@@ -148,7 +162,7 @@ that way, the IZ/IX gain error too, for which the specification asks the schemat
 "Model" means the real-number model described below, with parameters from block runs at the
 same corner and point. core_offset runs the extracted core alone with its bias currents from
 the bench. The rows of the project's own configuration (drain_balance, cancel_match, x_rest,
-overrange) follow those of the specification.
+overrange, range_level, range_level_idd) follow those of the specification.
 
 .. include:: datasheet_rows.rst
 

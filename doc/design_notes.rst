@@ -488,9 +488,8 @@ of 50 kOhm. The Z mirror is left as it is and only its load changes: four rppd u
 RL4, each drawn like RS (2 um by 77.11 um, 10 kOhm at tt), follow RS to VSS, and the NMOS MR
 (160 um by 0.45 um) shorts them in the first range. Since all five units are alike, the ratio
 of the two ranges holds to the matching of the units and not to the sheet resistance or the
-contacts. MR's gate is driven by a NAND of EN and RANGE (MRP1, MRP2, MRN1, MRN2, minimum
-size), so MR is on while the channel is disabled, when M9 holds S at VSS anyway, and a
-floating RANGE then draws nothing from VDD because MRN2 is off.
+contacts. MR's gate is driven by the range input described under 'RANGE between the rails'
+below, which keeps MR on while the channel is disabled, when M9 holds S at VSS anyway.
 
 A switched mirror ratio was set aside. A 1:5 output copy would have to take five times the
 standing current out before M4 (100 uA), would put switches into the mirror's own branches,
@@ -701,3 +700,96 @@ Wake-up of 2.63 us at IX = 0.4 uA
    Open: the row needs the pair's tail charged, and A1 and B at their final levels, at a
    release that does not come later, without a step in the tail current; that has not been
    built.
+
+RANGE between the rails
+   The NAND of EN and RANGE that drove MR followed the pin at every moment. RANGE near
+   mid-supply, which an open pin or a 1.8 V logic output gives, left MR half on and OUT in
+   neither range with a shoot-through current from VDD, and a change while enabled moved OUT at
+   once. MR's gate is now driven by a range input beside it. A Schmitt trigger (MT1 to MT6,
+   enabled through MTE) reads RANGE, and a latch (MLN1 and MLP1 in, MLP2 to MLN3 as the loop,
+   MLN4 and MLP4 closing it) passes its output st while RDY is low and holds it from RDY rising
+   until EN falls. An EN edge and a supply ramp with EN high thus both take the level once.
+   While EN is low MTP holds st high, so MR is on and the trigger starts from the first range.
+   With RANGE high, MRP and MRN turn MR off 10 to 17 ns after EN (hand run of the Z mirror
+   alone at five corners, RDY ideal).
+
+   Two pull-downs, both off while EN is low, make an open pin read as the first range. MPD
+   (0.3 um by 40 um, at most 2.7 uA at VDD) keeps the pin low while enabled, so that the trigger
+   never rests between its thresholds. With MPD alone, in the first try, a pin of 1 pF that had
+   floated to VDD while disabled took 0.69 us after EN to fall to VDD/2 (tt). RDY found it
+   high, and the low range was read at every corner (hand run of the Z mirror alone, RDY 0.2 us
+   after EN). MPB1 and MPB2 now add 40 to 64 uA while EN is high and RDY is low. The same pin
+   then falls below 0.34 VDD 34 to 55 ns after EN and reads as the first range with RDY 0.15 us
+   after EN, just under the shortest ready_time of 0.156 us (the same hand runs).
+
+   The first try drew the latch and its inverters at minimum length. The channel's disabled
+   current at 95 C then rose from 0.00692 to 0.00711 uA at tt and from 0.01365 to 0.01403 uA at
+   ff_hot. The four devices that are off with the full supply across them while disabled
+   (MLI2, MLP2, MLN3, MRN) are now 2 um long, which leaves 0.00707 uA at tt and 0.01382 uA at
+   ff_hot (``signoff sim signoff/biltrac.toml idd_off --corner tt,ff_hot --at range=0,0.5,1``
+   on commit 80604ff, on the first try and on commit 17a2b6a, worst of IX and RANGE). The
+   remaining 0.15 to 0.18 nA is the leakage of the nodes that the range input holds at a rail
+   while disabled. A copy of the Z mirror alone with a sensing source in each VDD branch of the
+   range input (ff_hot, run by hand) puts 0.18 nA there, spread over MTP, MLI1, MRP, MLP2,
+   MLP3, MT1 and MT6 at 7 to 42 pA each, so no single path from VDD conducts.
+
+   range_level drives RANGE through 1 kOhm at 0.3, 0.45 and 0.6 VDD and at both rails, and
+   as an open pin that was held at VDD until 10 ns before EN rises. OUT and the supply current,
+   VDD and the pin together, are averaged 3.1 to 3.3 us after EN with IX = 10 uA. A last run
+   sweeps RANGE from 0 to VDD and back over 4 us each way after OUT has settled, and st gives
+   the thresholds. At every corner 0.3 and 0.45 VDD and the open pin read the first range and
+   0.6 VDD the low range, each within 0.001 % of OUT at its rail, and OUT stays in the first
+   range through the sweep. The figures are
+   from ``signoff sim signoff/biltrac.toml range_level --corner
+   tt,ss_cold,ff_hot,sf_cold_low,fs_hot_low`` on commit 17a2b6a:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_cold
+        - ff_hot
+        - fs_hot_low
+        - sf_cold_low
+      * - Rising threshold (VDD)
+        - 0.537
+        - 0.560
+        - 0.518
+        - 0.537
+        - 0.557
+      * - Falling threshold (VDD)
+        - 0.335
+        - 0.335
+        - 0.332
+        - 0.323
+        - 0.345
+      * - out_dev_pct, worst (the sweep)
+        - 0.0074 %
+        - 0.023 %
+        - 0.0012 %
+        - 0.0016 %
+        - 0.025 %
+      * - idd_rise_ua, worst (0.45 VDD)
+        - 4.46 uA
+        - 3.50 uA
+        - 5.30 uA
+        - 3.11 uA
+        - 3.76 uA
+      * - Pull-down current at VDD
+        - 2.49 uA
+        - 2.25 uA
+        - 2.69 uA
+        - 1.72 uA
+        - 2.38 uA
+
+   The thresholds are read on a slope of 0.75 to 0.9 V/us, which the trigger follows with a
+   delay of about 40 ns, so each reads about 1 % of VDD outside its static value. A 2 us sweep
+   at tt moved each by a further 1 % of VDD.
+   The low range still works: at tt ``signoff sim signoff/biltrac.toml zgain transfer --at
+   range=1`` gives transfer_low_tt 0.73 %, transfer_low_lin 0.67 % and gain_error_low 1.61 %,
+   and ``wakeup --at range=1 --at ix=4e-7 --at vy=0.8,2.0`` gives 2.28 and 2.36 us, each as
+   before the change (commit 17a2b6a). The core alone (``signoff/ccii.toml``, core, tt) still
+   gives core_offset 0.016 mV and core_drain_balance 3.55 mV, and the model bench, whose block
+   runs now drive RDY, gives model_agreement 2.2 % and model_agreement_low 1.9 % (tt, IX 2 uA,
+   VY 0.8 V).

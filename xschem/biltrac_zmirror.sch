@@ -67,10 +67,11 @@ low: takes an open pin
 that floated high below
 the falling threshold
 before RDY rises} 3380 800 0 0 0.2 0.2 {}
-T {long, 40 to 65 uA} 3560 600 0 0 0.2 0.2 {}
+T {long, 40 to 64 uA} 3560 600 0 0 0.2 0.2 {}
 T {long, so that RANGE at
-mid-supply draws 3 uA
-at most} 3880 -20 0 0 0.2 0.2 {}
+mid-supply adds 5.3 uA
+at most, pull-down
+included} 3880 -20 0 0 0.2 0.2 {}
 T {short, switches only} 3880 100 0 0 0.2 0.2 {}
 T {short, switches only} 3880 220 0 0 0.2 0.2 {}
 T {long, as MT1} 3880 340 0 0 0.2 0.2 {}
@@ -79,7 +80,7 @@ while disabled} 3880 460 0 0 0.2 0.2 {}
 T {falling threshold,
 0.34 VDD at tt} 4380 -20 0 0 0.2 0.2 {}
 T {rising threshold,
-0.53 VDD at tt} 4380 220 0 0 0.2 0.2 {}
+0.54 VDD at tt} 4380 220 0 0 0.2 0.2 {}
 T {st high, the first
 range, while disabled} 4380 460 0 0 0.2 0.2 {}
 T {RDY inverted; NMOS

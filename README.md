@@ -122,7 +122,7 @@ Tools:
 | Y | input | 0.8 to 2.0 V | the voltage that X follows, fed through 10 kOhm |
 | X | input/output | VY | photodiode anode, 2 to 100 uA into X, 5 pF |
 | OUT | output | 0.02 to 1.0 V | IX x 10 kOhm into 2 pF, or IX x 50 kOhm with RANGE high |
-| RANGE | input | 0 or VDD | high selects the low range (0.4 to 20 uA); change it only while EN is low, and it may float then |
+| RANGE | input | below 0.3 VDD or above 0.6 VDD | high selects the low range (0.4 to 20 uA); read while RDY is low and held until EN falls; an open pin reads as the first range |
 
 `biltrac_open` in `spice/biltrac.spice` brings out the joints X/XS, ZO/ZI and OUT/FB as two pins each,
 for the benches that break a loop or measure IZ; `biltrac` joins them.
