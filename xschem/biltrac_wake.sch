@@ -264,7 +264,7 @@ C {sg13g2_pr/cap_cmim.sym} 2140 300 0 0 {name=CRD w=10e-6 l=10e-6 model=cap_cmim
 N 2140 120 2140 270 {lab=rdn}
 N 2140 330 2140 760 {lab=VSS}
 T {0.15 pF, about
-0.05 us at 5 uA} 2160 380 0 0 0.2 0.2 {}
+0.05 us at 5 uA} 2160 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 50 0 0 {name=MDP l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2420 20 2420 0 {lab=VDD}
@@ -275,15 +275,35 @@ N 2420 80 2420 120 {lab=rdyd}
 N 2420 120 2420 160 {lab=rdyd}
 T {delayed RDY} 2500 30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2400 190 0 0 {name=MDN l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 2420 220 2420 760 {lab=VSS}
+N 2420 220 2420 300 {lab=VSS}
+N 2420 300 2420 760 {lab=VSS}
 N 2420 190 2430 190 {lab=VSS}
 N 2430 190 2430 220 {lab=VSS}
 N 2430 220 2420 220 {lab=VSS}
 T {delayed RDY} 2500 170 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 300 0 0 {name=MKA l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 300 0 0 {name=l151 sig_type=std_logic lab=rdyd}
+N 2340 300 2420 300 {lab=VSS}
+N 2340 330 2340 350 {lab=rk2}
+N 2340 350 2340 370 {lab=rk2}
+C {lab_pin.sym} 2340 350 0 0 {name=l152 sig_type=std_logic lab=rk2}
+T {keeper, holds rdn low
+once released} 2480 280 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 2320 400 0 0 {name=MKB l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2300 400 0 0 {name=l153 sig_type=std_logic lab=RDY}
+N 2340 430 2340 760 {lab=VSS}
+N 2340 400 2350 400 {lab=VSS}
+N 2350 400 2350 430 {lab=VSS}
+N 2350 430 2340 430 {lab=VSS}
+T {off once RDY falls, so
+rdn can rise again} 2480 380 0 0 0.2 0.2 {}
 N 2380 50 2340 50 {lab=rdn}
 N 2340 50 2340 120 {lab=rdn}
 N 2340 120 2340 190 {lab=rdn}
 N 2340 190 2380 190 {lab=rdn}
+N 2340 190 2340 270 {lab=rdn}
 
 N 2420 120 2600 120 {lab=rdyd}
 N 2600 120 2700 120 {lab=rdyd}
@@ -387,7 +407,7 @@ N 3430 660 3430 690 {lab=VSS}
 N 3430 690 3420 690 {lab=VSS}
 T {cut at the handover} 3500 640 0 0 0.2 0.2 {}
 
-T {clamps on X, their drain switches
+T {clamps on X, their copies into xq
 and the clamp gate's switches} 4300 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 4300 400 0 0 {name=MYN l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 4280 400 0 0 {name=l53 sig_type=std_logic lab=ENB}
@@ -407,27 +427,55 @@ N 4320 430 4320 480 {lab=Y}
 N 4320 480 4450 480 {lab=Y}
 N 4450 480 4580 480 {lab=Y}
 N 4580 480 4580 430 {lab=Y}
-N 4450 480 4450 520 {lab=Y}
-C {lab_pin.sym} 4450 520 0 0 {name=l58 sig_type=std_logic lab=Y}
+C {lab_wire.sym} 4450 480 0 0 {name=l58 sig_type=std_logic lab=Y}
 T {clamp gate on Y while disabled,
 through both switch types
-(Y reaches 2.0 V)} 4280 580 0 0 0.2 0.2 {}
+(Y reaches 2.0 V)} 4280 160 0 0 0.2 0.2 {}
 
-N 4800 100 4920 100 {lab=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4300 560 2 1 {name=MYH l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 4280 560 0 0 {name=l154 sig_type=std_logic lab=ho}
+N 4320 560 4390 560 {lab=VSS}
+C {lab_pin.sym} 4390 560 0 1 {name=l155 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4560 560 0 0 {name=MYQ l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4540 560 0 0 {name=l156 sig_type=std_logic lab=hob}
+N 4580 560 4650 560 {lab=VDD}
+C {lab_pin.sym} 4650 560 0 1 {name=l157 sig_type=std_logic lab=VDD}
+N 4320 480 4320 530 {lab=Y}
+N 4580 480 4580 530 {lab=Y}
+N 4320 590 4320 640 {lab=ys}
+N 4320 640 4450 640 {lab=ys}
+N 4450 640 4580 640 {lab=ys}
+N 4580 640 4580 590 {lab=ys}
+C {lab_wire.sym} 4450 640 0 0 {name=l158 sig_type=std_logic lab=ys}
+T {ys back on Y after the handover,
+so the clamp needs no drain switch} 4280 680 0 0 0.2 0.2 {}
+
+N 4700 100 4760 100 {lab=X}
+N 4760 100 4920 100 {lab=X}
 N 4920 100 5320 100 {lab=X}
 N 5320 100 5720 100 {lab=X}
-C {lab_pin.sym} 4800 100 0 0 {name=l59 sig_type=std_logic lab=X}
-C {sg13g2_pr/sg13_hv_pmos.sym} 4900 200 0 0 {name=MXG l=0.5u w=320u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4700 100 0 0 {name=l59 sig_type=std_logic lab=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4740 200 0 0 {name=MXGM l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4720 200 0 0 {name=l159 sig_type=std_logic lab=Y}
+N 4760 170 4760 100 {lab=X}
+N 4760 200 4770 200 {lab=X}
+N 4770 200 4770 170 {lab=X}
+N 4770 170 4760 170 {lab=X}
+N 4760 230 4760 260 {lab=xq}
+C {lab_pin.sym} 4760 260 0 0 {name=l160 sig_type=std_logic lab=xq}
+T {copy of the guard
+on Y, a third} 4700 310 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 4900 200 0 0 {name=MXG l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 4880 200 0 0 {name=l60 sig_type=std_logic lab=Y}
 N 4920 170 4920 100 {lab=X}
 N 4920 200 4930 200 {lab=X}
 N 4930 200 4930 170 {lab=X}
 N 4930 170 4920 170 {lab=X}
 N 4920 230 4920 760 {lab=VSS}
-T {X guard, 120 uA at 0.8 V
-VSG at ss, -40 C, so X
-stays 0.1 V below VDD
-at VY = 2.0 V} 4980 250 0 0 0.2 0.2 {}
+T {X guard, smaller now that
+MXP joins it on Y after
+the handover} 4980 250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 5300 200 0 0 {name=MXP l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 200 0 0 {name=l61 sig_type=std_logic lab=ys}
@@ -435,19 +483,9 @@ N 5320 170 5320 100 {lab=X}
 N 5320 200 5330 200 {lab=X}
 N 5330 200 5330 170 {lab=X}
 N 5330 170 5320 170 {lab=X}
-N 5320 230 5320 350 {lab=xp}
-N 5320 350 5320 470 {lab=xp}
-C {lab_pin.sym} 5320 350 0 0 {name=l62 sig_type=std_logic lab=xp}
-T {handover clamp} 5380 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 5300 500 0 0 {name=MXS l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5280 500 0 0 {name=l63 sig_type=std_logic lab=hob}
-N 5320 530 5320 760 {lab=VSS}
-N 5320 500 5330 500 {lab=VSS}
-N 5330 500 5330 530 {lab=VSS}
-N 5330 530 5320 530 {lab=VSS}
-T {drain switch, open
-at the handover} 5380 480 0 0 0.2 0.2 {}
+N 5320 230 5320 760 {lab=VSS}
+T {handover clamp, a second
+guard on Y after it} 5380 250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 5700 200 0 0 {name=MXPM l=0.5u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5680 200 0 0 {name=l64 sig_type=std_logic lab=ys}
@@ -455,19 +493,11 @@ N 5720 170 5720 100 {lab=X}
 N 5720 200 5730 200 {lab=X}
 N 5730 200 5730 170 {lab=X}
 N 5730 170 5720 170 {lab=X}
-N 5720 230 5720 300 {lab=xm2}
-N 5720 300 5720 370 {lab=xm2}
-C {lab_pin.sym} 5720 300 0 0 {name=l65 sig_type=std_logic lab=xm2}
-T {a third of MXP, so a quarter
-of the clamp current} 5780 180 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 5700 400 0 0 {name=MXT l=0.45u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 5680 400 0 0 {name=l66 sig_type=std_logic lab=hob}
-N 5720 400 5790 400 {lab=VSS}
-C {lab_pin.sym} 5790 400 0 1 {name=l67 sig_type=std_logic lab=VSS}
-N 5720 430 5720 480 {lab=xq}
+N 5720 230 5720 480 {lab=xq}
 N 5720 480 5720 530 {lab=xq}
-T {drain switch} 5860 380 0 0 0.2 0.2 {}
+T {a third of MXP, so xq carries
+a quarter of X's current
+on both clamps} 5780 250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 5740 560 0 1 {name=MXN l=1u w=16u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 5720 590 5720 760 {lab=VSS}
@@ -481,8 +511,8 @@ N 5800 560 5900 560 {lab=xq}
 C {lab_pin.sym} 5900 560 0 1 {name=l68 sig_type=std_logic lab=xq}
 T {diode of the copy} 5660 600 0 1 0.2 0.2 {}
 
-T {handover: the clamp's quarter copy under 0.37 uA, so the clamp
-under 1.5 uA; it then holds itself, since the cut clamp passes nothing} 6200 -120 0 0 0.25 0.25 {}
+T {handover: the quarter copy xq under 0.37 uA, so both clamps
+under 1.5 uA; MHL then holds it until rdyb resets hc} 6200 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 6200 60 0 0 {name=MHP l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 6180 60 0 0 {name=l69 sig_type=std_logic lab=ib_out}
 N 6220 30 6220 0 {lab=VDD}
@@ -492,6 +522,16 @@ N 6230 30 6220 30 {lab=VDD}
 N 6220 90 6220 300 {lab=hc}
 N 6220 300 6220 470 {lab=hc}
 T {0.37 uA, a tenth of MB2} 6280 40 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 6500 180 0 0 {name=MHL l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 6480 180 0 0 {name=l161 sig_type=std_logic lab=hob}
+N 6520 150 6520 0 {lab=VDD}
+N 6520 180 6530 180 {lab=VDD}
+N 6530 180 6530 150 {lab=VDD}
+N 6530 150 6520 150 {lab=VDD}
+N 6520 210 6520 300 {lab=hc}
+T {holds the
+handover} 6600 160 0 0 0.2 0.2 {}
 
 N 6220 300 6370 300 {lab=hc}
 N 6370 300 6520 300 {lab=hc}
@@ -513,7 +553,7 @@ N 6520 500 6530 500 {lab=VSS}
 N 6530 500 6530 530 {lab=VSS}
 N 6530 530 6520 530 {lab=VSS}
 T {hc low until
-release} 6580 480 0 0 0.2 0.2 {}
+release} 6600 480 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 6760 230 0 0 {name=MHP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 6780 200 6780 0 {lab=VDD}
@@ -558,7 +598,7 @@ C {lab_pin.sym} 7200 300 0 1 {name=l74 sig_type=std_logic lab=ho}
 T {ho, low until
 the handover} 7200 430 0 0 0.2 0.2 {}
 
-T {ZO sinks a full copy of the clamp's
+T {ZO sinks a full copy of the clamps'
 current from enable to handover,
 so the Z mirror sees IX throughout} 7500 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 7500 300 0 0 {name=MZR l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -589,8 +629,8 @@ N 7520 530 7520 760 {lab=VSS}
 N 7520 500 7530 500 {lab=VSS}
 N 7530 500 7530 530 {lab=VSS}
 N 7530 530 7520 530 {lab=VSS}
-T {the full clamp current,
-four times MXN} 7660 500 0 0 0.2 0.2 {}
+T {the full current of both
+clamps, four times MXN} 7660 500 0 0 0.2 0.2 {}
 
 T {presets and replica} -1600 800 0 0 0.3 0.3 {}
 N -1600 1000 7300 1000 {lab=VDD}
@@ -764,7 +804,7 @@ N 1820 1340 1820 1370 {lab=fg}
 T {0.37 uA, a tenth
 of MB2} 1900 1040 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1400 0 0 {name=MFA l=3u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1400 0 0 {name=MFA l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1780 1400 1760 1400 {lab=fg}
 N 1760 1400 1760 1340 {lab=fg}
 N 1760 1340 1820 1340 {lab=fg}
@@ -773,9 +813,9 @@ C {lab_pin.sym} 1890 1400 0 1 {name=l114 sig_type=std_logic lab=VSS}
 N 1820 1430 1820 1480 {lab=fl}
 N 1820 1480 1820 1510 {lab=fl}
 T {two diodes set fg,
-a tenth of MFS each} 1720 1440 0 1 0.2 0.2 {}
+a twelfth of MFS each} 1720 1440 0 1 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1540 0 0 {name=MFB l=3u w=3.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1800 1540 0 0 {name=MFB l=1u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1780 1540 1760 1540 {lab=fl}
 N 1760 1540 1760 1480 {lab=fl}
 N 1760 1480 1820 1480 {lab=fl}
@@ -800,23 +840,24 @@ N 2030 1570 2020 1570 {lab=VSS}
 T {fg low while
 disabled} 2080 1520 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1100 0 0 {name=MFS l=3u w=36u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1100 0 0 {name=MFS l=1u w=144u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2220 1070 2220 1000 {lab=VDD}
 N 2220 1100 2290 1100 {lab=VSS}
 C {lab_pin.sym} 2290 1100 0 1 {name=l118 sig_type=std_logic lab=VSS}
 N 2220 1130 2220 1250 {lab=fs}
 N 2220 1250 2220 1370 {lab=fs}
 C {lab_pin.sym} 2220 1250 0 0 {name=l119 sig_type=std_logic lab=fs}
-T {follower, ten
-times MFA} 2360 1080 0 0 0.2 0.2 {}
+T {follower, twelve times MFA,
+sources A1 while B falls} 2360 1080 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MFR l=0.45u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 1400 0 0 {name=MFR l=0.45u w=40u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2180 1400 0 0 {name=l120 sig_type=std_logic lab=rdyb}
 N 2220 1400 2290 1400 {lab=VSS}
 C {lab_pin.sym} 2290 1400 0 1 {name=l121 sig_type=std_logic lab=VSS}
 N 2220 1430 2220 1480 {lab=a1}
 C {lab_pin.sym} 2220 1480 0 1 {name=l122 sig_type=std_logic lab=a1}
-T {on until release} 2360 1380 0 0 0.2 0.2 {}
+T {on until release, wide
+enough to pass MFS's current} 2360 1380 0 0 0.2 0.2 {}
 
 T {slew boosters, off within about 0.15 V of balance, held off until the handover} 3300 880 0 0 0.3 0.3 {}
 T {each pair senses only the side where X leaves it headroom at VY = 0.8 and 2.0 V} 3300 930 0 0 0.25 0.25 {}
