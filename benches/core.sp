@@ -47,7 +47,7 @@ if t_end < 13.999u
 else
   let k = length(time) - 1
   let offset_mv = abs(v(x)[k] - v(y)[k]) * 1e3
-  let balance_mv = abs(v(a1)[k] - v(xdut.d4)[k]) * 1e3
+  let balance_mv = abs(v(a1)[k] - v(d4)[k]) * 1e3
   print offset_mv balance_mv
 end
 .endc

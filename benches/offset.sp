@@ -35,7 +35,7 @@ if t_end < 13.999u
 else
   let k = length(time) - 1
   let offset_mv = abs(v(x)[k] - v(y)[k]) * 1e3
-  let balance_mv = abs(v(xdut.xopen.a1)[k] - v(xdut.xopen.xccii.d4)[k]) * 1e3
+  let balance_mv = abs(v(xdut.xopen.a1)[k] - v(xdut.xopen.d4)[k]) * 1e3
   let cancel_mv = abs(v(xdut.xopen.xccii.p11)[k] - v(xdut.xopen.xccii.p15)[k]) * 1e3
   print offset_mv balance_mv cancel_mv
 end

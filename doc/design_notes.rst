@@ -190,6 +190,101 @@ B precharged 0.6 V low
    follows M6 and RS6 at half the width and twice the resistance. Release also waits until a
    copy of the pair's tail, with a fifth of its gate area on Y, conducts.
 
+Handover by state
+   The entries above brought the wake-up within 2.5 us at the five corners in the first range,
+   but the release stayed a time after RDY, and at that time the pair's tail, A1 and B were not
+   yet where the present IX and VY need them: 2.61 us in the low range at ss_cold and
+   sf_cold_low, 3.09 us at fs, -40 C, 3.6 V, and X up to 0.78 V above VDD after power-down.
+   The wake cell was redrawn so that the conveyor is handed X on states, with the delay only
+   backing them up. The follower clamp MYF, A1 held at nb and the release timed by MTK, named in
+   the entries above, are gone.
+
+   Two ways were weighed. A loop closed early around a replica of X would need a copy of the
+   output stage and of the photodiode's 5 pF, and X would still have to be switched from the
+   replica to the pin at the handover, the same step as the old release. It was compared by
+   estimate only and not built. A guard clamp above Y lets the loop close on X itself: while
+   the clamp holds X a little above Y the loop's error has the sign that takes X off it, so it
+   cannot wind up against a sink (R41). It needs a threshold above Y at every corner, which a
+   comparison of one device type gives. The guard was built.
+
+   The guard level ys is Y, raised by the PMOS follower MGA and lowered by the diodes MGB and
+   MGC, every bulk on its own source, so that MXP conducts its 2 uA some 0.1 V above Y whatever
+   the corner. In the channel X sits 135 to 176 mV above Y before release at tt and
+   sf_cold_low, where the clamp carries IX and M12's current (probe copies of the wakeup bench,
+   run by hand, IX 2 and 0.4 uA, VY 2.0 V). The conveyor is released (rdyb falls) once RDY is
+   high, a copy of the pair conducts (dr), the guard level stands (gd) and a copy of M11's
+   cascode conducts (vd); the starved inverter only adds its delay after them. Until release
+   A1, D4 and Cc's plate cz are joined, so that M5 sinks what M11 sources and Cc charges
+   directly rather than through Rz (34 kOhm by 7.4 pF), B is held at a replica of M6 and RS6
+   fed with 2.25 times the clamp's current, C is held at VSS, and ZO sinks a copy of the
+   clamp's current, so that the Z mirror sees IX before the loop carries it. When the clamp's
+   quarter copy falls under 0.37 uA (the clamp under 1.5 uA) hc flips, MHL holds it, ys goes
+   back to Y through a full transmission gate, the guard chain stops and the slew boosters are
+   freed. MXG, with its gate on Y, and its copy MXGM hold X at most a VSG above Y while
+   disabled, at EN falling and on any step, so X stays at least 0.1 V below VDD with IX up to
+   120 uA at VY 2.0 V.
+
+   The state on Cc at the handover, against its final value (probe copies, key levels of the
+   extracted-core runs; the cell then differed from the present one in the catch for A1, the
+   clamp's drain switches and MXGM):
+
+   ==============================  ========  ========  =======  =======  =========
+   Run (VY 2.0 V)                   release  handover  A1 (V)   B (V)    Cc error
+   ==============================  ========  ========  =======  =======  =========
+   tt, IX 2 uA                      0.71 us  0.88 us   0.698    2.353    +11 mV
+   tt, IX 0.4 uA, low range         0.71 us  0.89 us   0.698    2.378    +2 mV
+   sf_cold_low, IX 2 uA             0.86 us  1.06 us   0.744    2.074    +16 mV
+   sf_cold_low, IX 0.4 uA, low      0.86 us  1.06 us   0.744    2.102    +5 mV
+   ==============================  ========  ========  =======  =======  =========
+
+   A1 and B are their final values; C is at VSS until release and at its final 0.66 to 0.72 V
+   by the handover, and the tail node cs is within 4 mV of its final 2.64 to 2.68 V there. The
+   Cc error is B less cz at the handover against the end of the run, under the 25 mV that the
+   low range's band allows.
+
+   Failures met on the way, each from copies of the wakeup bench run by hand at ss_cold, range
+   1, IX 0.4 uA, VY 2.0 V unless named:
+
+   #. The first guard chain had its sink switch above the sink, at ys, where an NMOS with 2 V
+      on its source does not conduct; ys stayed near Y and the guard never formed. The switch
+      is now below the sink.
+   #. ys started from VDD and took 1 us to fall on the chain's 2 uA; the gate of the clamp is
+      now on Y while disabled and the chain sinks 4 uA.
+   #. The release came before the guard level and the cascode bias stood, with M11 off and M5
+      pulling B 0.4 V low through the replica; gd and vd were added to the release.
+   #. A1 was joined to D4 but Cc charged through Rz, with 13 uA still flowing at release and
+      Cc 0.45 V short: 2.86 us (schematic core). Cc's plate cz is now a port of the core and joined too.
+   #. The replica at half scale pulled B too slowly (B 0.1 V off at release); at twice the
+      scale, with its switches in the drain so that MXM mirrors exactly, 1.92 us (schematic core). The 2.25
+      ratio covers M8 running 10 to 13 % under M7.
+   #. At IX 100 uA B dropped 1.3 V in 50 ns when X passed from MXG to MXP, and Cc dragged A1 to
+      -0.45 V: 2.04 us at ss_cold. MXGM now counts MXG's current into the same copy, so the
+      replica follows X on either clamp (1.33 us), and a stronger follower MFS sources A1.
+   #. With the clamp's drains cut at the handover, MXP charged its floating drain from X for
+      some 5 us, up to 0.6 uA at first: the 4 us bench read 2.02 us at tt in the low range
+      where a 12 us run read 2.82 us. The drains are no longer cut; ys returns to Y instead
+      (1.77 us at tt with a 12 us run, the same as the 4 us bench).
+   #. With rdn held by CRD alone after the handover it leaked back past VDD/2 after 5 to 9 ms
+      at 95 C and reset the loop (design review, R45). A keeper (MKA, MKB) holds it.
+   #. A higher gd threshold (MGDK three times as wide), tried against a release while B still
+      moved at ff_hot_wcs, brought that crossing from 2.95 to 2.18 us but IX 100 uA at ss_cold
+      to 2.53 us. Not kept; the stronger catch and MXGM brought the crossing to 2.45 us.
+
+   The wake-up of the present cell, ``signoff sim signoff/biltrac.toml wakeup`` and
+   ``signoff sim signoff/wake_crossings.toml wakeup`` on a copy of commit a8bd4b7 (the same
+   netlist): at most 1.72 us in the first range (ss_cold, IX 2 uA, VY 0.8 V), at most 2.23 us in
+   the low range (ss_cold, IX 0.4 uA, VY 0.8 V; 2.05 us at sf_cold_low), and at the crossings
+   at most 2.45 us (ff_hot_wcs, low range, VY 2.0 V) and 1.77 us in the first range at
+   fs_cold_high. X's headroom is at least 154 mV (ss_cold, IX 120 uA, VY 2.0 V). The 2.0 us aim
+   is missed at three points of the low range at ss_cold and sf_cold_low and at four in the low
+   range at the crossings.
+
+   Open: a re-enable after a short off time is slower (design review, R49). After 3 us on and
+   200 ns off the low range at IX 0.4 uA takes 2.63 us at ss_cold and 2.12 to 2.24 us at tt (a
+   copy of the wakeup bench with the second EN edge, run by hand on the present cell). EN
+   falling lets MPD pull B to VSS, and Cc drags A1 and D4 below ground. Leaving B free while
+   disabled made it worse (2.72 us), so MPD stays and the item is in the pending list.
+
 Drawn core
 ----------
 
@@ -456,7 +551,7 @@ Transient operating point of the small-signal benches
    measured on its own: in the loaded ``.ci/run`` on commit 3b85fea, with both configurations
    side by side, a loop run still took about 86 s.
 
-Wake-up at fs, -40 C, 3.6 V (open)
+Wake-up at fs, -40 C, 3.6 V
    ``make crossings`` on commit f3b23a2 measured the wake-up at IX = 2 uA at 3.14 us with VY =
    0.8 V and 2.52 us with VY = 2.0 V at the crossing fs, -40 C, 3.6 V (runs/crossings.md); the
    five sign-off corners give at most 2.11 us (``.ci/run`` on commit 3429c06). A rerun of the
@@ -485,6 +580,10 @@ Wake-up at fs, -40 C, 3.6 V (open)
    bench changes since, gives 3.09 us at VY = 0.8 V and 2.51 us at VY = 2.0 V there, and the
    low range 3.42 us (IX = 0.4 uA, VY = 0.8 V). The tail boost of attempt 5 under 'Wake-up of
    2.63 us at IX = 0.4 uA' brought VY = 0.8 V to 1.68 us but VY = 2.0 V to 3.23 us.
+
+   Closed by the handover by state (see 'Handover by state' under Wake-up): 1.77 us at most in
+   the first range and 2.26 us in the low range at fs_cold_high, which
+   ``signoff/wake_crossings.toml`` now holds as rows.
 
 Transient operating point at -40 C and 3.6 V
    At ff and fs, -40 C, 3.6 V ngspice's optran stops ('timestep too small') at its 5 ns step at
@@ -733,9 +832,9 @@ Wake-up of 2.63 us at IX = 0.4 uA
    at its level before release but not after it (2.57 to 2.59 us). The unchanged channel gave
    2.60 and 2.61 us in the same copies.
 
-   Open: the row needs the pair's tail charged, and A1 and B at their final levels, at a
-   release that does not come later, without a step in the tail current; that has not been
-   built.
+   The row needed the pair's tail charged, and A1 and B at their final levels, at a release
+   that does not come later. The handover by state (see 'Handover by state' under Wake-up)
+   gives that, and the row is met: 2.23 us at worst (ss_cold, VY 0.8 V).
 
 RANGE between the rails
    The NAND of EN and RANGE that drove MR followed the pin at every moment. RANGE near
