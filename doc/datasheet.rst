@@ -20,7 +20,7 @@ Block diagram
    EN --> biltrac_bias: beta multiplier, start-up, ENB, RDY --5 uA copies--> every cell
    Y --10k--> biltrac_ccii --ZO/ZI--> biltrac_zmirror --S--> biltrac_buffer --> OUT --|| 2 pF
    X <-- photodiode, 2 to 100 uA, 5 pF        rppd 10 kOhm at S       OUT = IX x 10 kOhm
-              biltrac_wake: B precharge, X clamp, slew booster, release after RDY
+              biltrac_wake: X guard, guard clamp above Y, presets, handover by state
    RANGE --> biltrac_zmirror: 40 kOhm more below RS, OUT = IX x 50 kOhm for 0.4 to 20 uA
 
 .. list-table::
@@ -40,8 +40,11 @@ Block diagram
        and M11
      - layout, extracted
    * - biltrac_wake
-     - Wake-up aids beside the core: the replica that starts B at its level, the X clamp,
-       the slew booster and the release chain after RDY
+     - Wake-up aids beside the core: MXG, with its gate on Y, holds X while disabled and on
+       steps; the guard clamp holds X about 0.1 V above Y until the loop takes it; A1, D4 and
+       Cc's plate joined, B at a replica of M6 and C at VSS until release; ZO carries the
+       clamp's current copy until the handover; release on RDY, the pair, the guard level and
+       the cascode bias; the slew boosters after the handover
      - schematic
    * - biltrac_zmirror
      - Wide-swing cascoded PMOS mirror from ZI into the sense resistor at S, with a standing
@@ -173,10 +176,10 @@ The low range's rows (RANGE high) are the project's own, at every corner:
 
 .. include:: datasheet_rows_low.rst
 
-The IZ/IX gain error and the wake-up miss their limits at IX = 0.4 uA. The gain error is a
-nearly fixed current of the conveyor's X and Z copies (6 to 9 nA), which the first range meets
-at 2 uA, and the wake-up waits for the tail of X after release, whose slope into 5 pF must fall
-below 0.8 mV/us for a 1 % reading at 0.4 uA. The attempts on both are in the design notes.
+The IZ/IX gain error misses its limit at IX = 0.4 uA: a nearly fixed current of the
+conveyor's X and Z copies (6 to 9 nA), which the first range meets at 2 uA, and the X guard's
+leakage at the hot corners. The attempts are in the design notes. The wake-up meets its limit
+in both ranges since the conveyor is handed X on states rather than after a delay.
 
 The reference's start-up is shown with 1 TOhm from every node to ground (``rshunt=1e12``, as
 in every bench): ``signoff sim signoff/biltrac.toml startup`` at the five corners, on commit

@@ -355,6 +355,23 @@ rX below the resolution of a transient
    point VX - VY is the offset, and the burst table takes rX as the chord of VX - VY between
    the runs at 2 and 100 uA (0.17 Ohm at 0.8 V, tt).
 
+Model against the handover by state
+   The model's wake-up follows the old release: X held at x_rest until a timed release, a
+   windup, a slew onto one tail, and IZ only from release on. With the handover by state ZO
+   carries the clamp's copy of IX before release and the loop takes X off a guard 0.1 to 0.2 V
+   above Y, and model_agreement misses at 7 of its 20 points: 64 % at ff_hot, IX 2 uA, VY 0.8 V
+   (model 1.52 us, transistors 0.93 us), 40 % at tt, IX 2 uA, VY 2.0 V, and 27 to 40 % at
+   ss_cold and sf_cold_low at IX 100 uA, where the model reads 1.19 to 1.26 us against 1.74 to
+   2.04 us (``signoff sim signoff/biltrac.toml model`` at the five corners on commit 86be8dd's
+   wake cell). In the low range at tt it reads 69.8 % at IX 0.4 uA, VY 0.8 V.
+
+   #. IZ from the clamp's copy before release, with the delay from RDY and the gain read from
+      the conveyor run, was added as two parameters. The errors moved by at most 2 points
+      (62.0 % at ff_hot, 39.7 % at tt), because the conveyor run reads IZ up to 6.8 times IX
+      just before release, while M13 is not yet at its level. Not kept.
+
+   Both model rows stand in the pending list; wakeup_model is met (1.65 us at worst).
+
 Supply current and simulation
 -----------------------------
 

@@ -237,14 +237,18 @@ def test_one_value_file(tmp_path):
         measure.read_value(tmp_path / "absent.txt")
 
 
-def test_startup_command_line(tmp_path, capsys):
-    # supply up at 1 us, enable low from 10 to 15 us, reference 0.2 us late each time, X 1 V below VDD while ready
+def startup_waves():
+    # supply up at 1 us, enable low from 10 to 15 us, reference 0.2 us late each time
     time = numpy.linspace(0, 30e-6, 3001)
     supply = numpy.clip(time / 1e-6, 0, 1) * 3.3
     enable = numpy.where((time > 10e-6) & (time < 15e-6), 0.0, supply)
     on = (time > 1.2e-6) & (time < 10e-6) | (time > 15.2e-6)
-    current = numpy.where(on, 5e-6, 0.0)
-    ready = numpy.where(on, supply, 0.0)
+    return time, supply, enable, on, numpy.where(on, 5e-6, 0.0), numpy.where(on, supply, 0.0)
+
+
+def test_startup_command_line(tmp_path, capsys):
+    # X 1 V below VDD while ready
+    time, supply, enable, on, current, ready = startup_waves()
     x = numpy.where(on, supply - 1.0, supply + 0.5)
     out = numpy.where(on, 0.98, 0.0)
     numpy.savetxt(tmp_path / "startup.txt", numpy.column_stack(
@@ -291,12 +295,7 @@ def test_end_error_refuses_a_static_value_that_is_not_positive():
 
 def test_startup_command_line_judges_out_at_its_end(tmp_path, capsys):
     # OUT ends 0.5 % above the static value of 2 V; a missing, garbled, zero or negative static value fails
-    time = numpy.linspace(0, 30e-6, 3001)
-    supply = numpy.clip(time / 1e-6, 0, 1) * 3.3
-    enable = numpy.where((time > 10e-6) & (time < 15e-6), 0.0, supply)
-    on = (time > 1.2e-6) & (time < 10e-6) | (time > 15.2e-6)
-    current = numpy.where(on, 5e-6, 0.0)
-    ready = numpy.where(on, supply, 0.0)
+    time, supply, enable, on, current, ready = startup_waves()
     out = numpy.where(on, 2.0, 0.0)
     out[-1] = 2.01
     table = tmp_path / "startup.txt"

@@ -20,10 +20,14 @@ The conveyor keeps the plan's loop: a PMOS pair, an NMOS mirror, M5 with Cc and 
 and the degenerated M6 driving equal NMOS copies into X and ZO. M14 and M15 copy the mirror
 current back to M5 through M11, so the pair's drains balance whatever IX and VY. This core,
 biltrac_ccii, is drawn (`layout/ccii_core.py`) and every bench simulates its extracted netlist.
-Its wake-up aids sit beside it in the schematic cell biltrac_wake: a replica of the second stage
-that starts B at its level for the IX that flows, an X clamp that holds X near Y until the bias
-is up, a slew booster that drives A1 while X is far from Y, and the release chain. The design
-and its failures are described in `doc/design_notes.rst`, the review in `doc/design_review.rst`.
+Its wake-up aids sit beside it in the schematic cell biltrac_wake. While disabled a clamp with
+its gate on Y holds X at most a VSG above Y. When enabled a guard clamp holds X about 0.1 V above
+Y, its threshold set by PMOS devices alone, while A1, D4 and Cc's plate are joined, B is held
+at a replica of the second stage fed with a copy of the clamp's current, and ZO carries that
+copy. The conveyor is released once the reference, the pair, the guard level and the cascode
+bias are up; the loop then takes X off the guard by itself, and the clamp's current falling
+under 1.5 uA marks the handover. The design and its failures are described in
+`doc/design_notes.rst`, the review in `doc/design_review.rst`.
 
 ## Results
 
