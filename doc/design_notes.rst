@@ -632,6 +632,19 @@ Crossings on commit 4ad33a5 where ngspice stopped
    rows of the typical corner alone, read 11.7 % at ff_hot_wcs and ss_cold_bcs, where the
    rppd spread sets the transresistance.
 
+Run time of the sign-off with the handover by state
+   The ``.ci/run`` on a clean clone of commit e8db259 ran for more than 70 minutes on eight
+   cores against the 30-minute aim, with the three configurations side by side. The run
+   folders of its ``signoff/biltrac.toml`` give the wall time of each bench's runs, summed
+   while the cores were shared, so each sum is longer than the bench alone: startup 93 min
+   (20 runs), loop 73 min (20), idd_off 60 min (50), offset 58 min (60), wakeup 55 min (50),
+   zgain 52 min (50), rx 48 min (20), mismatch 44 min (50), range_level 38 min (5), buffer
+   34 min (10), transfer 12 min (10), idd_on 2 min (6) and ready under a minute; the model
+   bench's folders hold no run files to time (its command writes elsewhere). The rows added
+   with the handover (x_headroom at IX 120 uA, x_headroom_off and x_rest at eight points a
+   corner, the low range's start-up and range_level) account for about a third of it. No cut
+   was made in this work; the budget stays missed.
+
 Low range
 ---------
 

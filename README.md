@@ -31,55 +31,41 @@ under 1.5 uA marks the handover. The design and its failures are described in
 
 ## Results
 
-Not signed off. The figures below are from the `.ci/run` on a clean clone of commit 9ca0726
-with an empty HOME, which took 28 min 59 s on eight cores (`signoff run` on both
-configurations, five corners). Every channel figure is from the whole channel with the
-conveyor core extracted from its layout and the other cells as schematics, which signoff
-reports as "met on the schematic"; the model rows are from the real-number model against that
-channel. The verdicts were SIGNOFF OPEN for `signoff/biltrac.toml`, where all that failed is
-the two low-range rows on the pending list, and SIGNOFF PASS for `signoff/ccii.toml`. Every
-planted fault was caught. The lock check had nothing to compare in the clone and was not
-applicable there. The datasheet (`doc/datasheet.rst`) lists every row with its minimum,
-typical and maximum from the same run.
+Not signed off. The wake cell was redesigned so that the conveyor is handed X on states
+(design notes, 'Handover by state'). The figures below are from the `.ci/run` on a clean clone
+of commit e8db259 with an empty HOME where that run had read them when this was written, and
+from `signoff sim` runs of the same cell named beside them; the run took over 70 minutes on
+eight cores, against an aim of 30. Every channel figure is from the whole channel with the
+conveyor core extracted from its layout and the other cells as schematics. In that run the
+loop bench's reading refused every point (pm_loop), a locked row that commit e8db259 did not
+list as pending, so that run cannot sign `signoff/biltrac.toml` off or leave it open; pm_loop is
+on the pending list since, and no run has been made after that. The cause was not traced.
+`signoff/ccii.toml` and `signoff/wake_crossings.toml` gave SIGNOFF PASS in that run.
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
-| wakeup | at most 2.5 us | 2.10 us | ss_cold, IX 2 uA, VY 0.8 V |
-| offset_sys | at most 0.5 mV | 0.021 mV | ss_cold, IX 100 uA, VY 0.8 V |
-| offset_sigma | at most 2.5 mV | 1.16 mV | tt, 50 samples |
-| offset_sigma_stretch | at most 1 mV (stretch) | 1.16 mV, missed | tt, 50 samples; 1.33 mV from 300 samples at each of three points (`make mismatch` on commit 4ad33a5, `runs/mismatch.md`) |
-| gain_error | at most 1 % | 0.43 % | sf_cold_low, IX 2 uA, VY 2.0 V |
-| rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V (also meets the 1 Ohm stretch) |
-| pm_loop | at least 55 deg | 60.5 deg | ff_hot, IX 2 uA, VY 2.0 V |
+| wakeup | at most 2.5 us | 1.72 us | ss_cold, IX 2 uA, VY 0.8 V |
+| wakeup_low | at most 2.5 us | 2.23 us | ss_cold, IX 0.4 uA, VY 0.8 V (`signoff sim` on a copy with a8bd4b7's wake cell) |
+| wakeup_cold_high, wakeup_low_crossings | at most 2.5 us | 1.77 us, 2.45 us | fs_cold_high IX 2 uA; ff_hot_wcs IX 0.4 uA, VY 2.0 V (`signoff/wake_crossings.toml`) |
+| x_headroom, x_headroom_off | at least 100 mV | 154 mV, 144 mV | ss_cold, IX 120 uA, VY 2.0 V (-40 C for the power-down) |
+| x_rest | at most 1000 mV | 768 mV | ss_cold, -40 C, IX 120 uA, VY 0.8 V |
+| idd_off | at most 2 uA | 0.023 uA | ff_hot, 95 C, IX 120 uA |
+| offset_sys, drain_balance, cancel_match | 0.5 mV, 20 mV, 20 mV | 0.054 mV, 13.3 mV, 1.72 mV | ss_cold and ff_hot, IX 120 uA |
+| gain_error | at most 1 % | 0.79 % | ff_hot, IX 2 uA, VY 2.0 V |
+| rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
+| pm_loop | at least 55 deg | no figure | the loop bench's reading refuses every point (pending list) |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
-| idd_on | at most 1.0 mA | 0.635 mA | tt, IX 100 uA |
-| idd_off | at most 2 uA | 0.0136 uA | ff_hot, 95 C, IX 100 uA |
-| startup | 1 | 1 at every point | 1 us and 1 ms ramps at five corners; that run had 100 MOhm at every node, which seeds the reference; with 1 TOhm, since, both ranges start at every point and OUT ends within 0.0006 % of its static value (`signoff sim`, design notes 'Start-up shown without shunts') |
-| transfer_tt | at most 3 % | 0.04 % | tt |
-| transfer_lin | at most 3 % | 0.16 % | sf_cold_low |
-| model_agreement | at most 20 % | 12.1 % | sf_cold_low, IX 100 uA, VY 0.8 V |
-| wakeup_model | at most 2.5 us | 2.13 us | ss_cold, IX 2 uA, VY 0.8 V |
-| drain_balance, cancel_match | at most 20 mV | 5.12 mV, 1.51 mV | ss_cold and ff_hot, IX 100 uA |
-| x_rest | at most 1000 mV | 895 mV | ss_cold, -40 C, IX 100 uA |
-| overrange | at most 0.5 mV | 0.054 mV | ss_cold, IX 120 uA, VY 0.8 V |
+| startup, startup_out_end | 1; at most 1 % | 1 at every point; 0.00055 % | both ramps at five corners, rshunt 1e12 |
 | ready_time | at most 0.5 us | 0.30 us | fs_hot_low |
-| core_offset, core_drain_balance (core alone) | at most 0.5 mV, 20 mV | 0.023 mV, 5.39 mV | ss_cold, IX 100 uA, VY 0.8 V (`signoff/ccii.toml`, drc, lvs and pex pass) |
-| transfer_low_tt | at most 3 % | 0.73 % | tt, low range |
-| transfer_low_lin | at most 3 % | 1.06 % | sf_cold_low, low range |
-| gain_error_low | at most 1 % | 1.91 %, missed | sf_cold_low, IX 0.4 uA, VY 2.0 V |
-| wakeup_low | at most 2.5 us | 2.61 us, missed | ss_cold, IX 0.4 uA, VY 2.0 V |
-| model_agreement_low | at most 20 % | 9.6 % | tt, IX 0.4 uA, VY 0.8 V |
-| idd_on_low | at most 1.0 mA | 0.523 mA | ff_hot, IX 20 uA |
+| range_level, range_level_idd | at most 1 %, 10 uA | 0.0075 %, 5.3 uA | fs_hot_low, ff_hot |
+| transfer_lin | at most 3 % | 0.29 % | ff_hot |
+| model_agreement | at most 20 % | 23.3 %, missed | fs_hot_low, IX 2 uA, VY 0.8 V (pending list) |
+| core_offset, core_drain_balance (core alone) | 0.5 mV, 20 mV | met | `signoff/ccii.toml`, drc, lvs and pex pass |
 
-The drawn core's area is 35307 um2 (`signoff/ccii.toml`, from the layout), and the whole
-channel about 67000 um2, the other cells by estimate (datasheet). The two low-range rows are
-missed at IX = 0.4 uA: the conveyor's IZ/IX error is a nearly fixed 6 to 9 nA, and the
-wake-up waits for X's tail after release. Each has three or more recorded attempts in the
-design notes, and both stand on the pending list. `make crossings` ran every bench but the
-model at the ten crossings of the ranges that the five corners leave out on commit 4ad33a5
-(`runs/crossings.md`); both wake-up rows are missed at fs, -40 C, 3.6 V there and the low
-range's wake-up also at two hot crossings (pending list). Where ngspice stopped there,
-signoff gives no figure; those runs were repeated by hand, as the design notes record.
+The low range's gain error (pending), the model's agreement (pending), the re-enable after a
+short off time (pending, design review R49) and pm_loop are not met. `make crossings` was not
+run again on the new handover; `runs/crossings.md` still holds commit 4ad33a5's figures, and
+the wake-up crossings are held by `signoff/wake_crossings.toml`.
 
 What is not built or not met stands in `signoff/pending`, which `make test` prints. Only SIGNOFF
 PASS is signed off, and this is not.
