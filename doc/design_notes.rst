@@ -640,10 +640,9 @@ Run time of the sign-off with the handover by state
    (20 runs), loop 73 min (20), idd_off 60 min (50), offset 58 min (60), wakeup 55 min (50),
    zgain 52 min (50), rx 48 min (20), mismatch 44 min (50), range_level 38 min (5), buffer
    34 min (10), transfer 12 min (10), idd_on 2 min (6) and ready under a minute; the model
-   bench's folders hold no run files to time (its command writes elsewhere). The rows added
-   with the handover (x_headroom at IX 120 uA, x_headroom_off and x_rest at eight points a
-   corner, the low range's start-up and range_level) account for about a third of it. No cut
-   was made in this work; the budget stays missed.
+   bench was not timed. The runs added with this work (the wakeup bench at IX 120 uA, the
+   idd_off points from 20 to 50, the low range's start-up and range_level) take about a
+   quarter of that sum. No cut was made in this work; the budget stays missed.
 
 Low range
 ---------
