@@ -55,15 +55,19 @@ on the pending list since, and no run has been made after that. The cause was no
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
 | pm_loop | at least 55 deg | no figure | the loop bench's reading refuses every point (pending list) |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
-| startup, startup_out_end | 1; at most 1 % | 1 at every point; 0.00055 % | both ramps at five corners, rshunt 1e12 |
+| startup, startup_out_end | 1; at most 1 % | 1 at 19 of 20 points; 0.00055 % | both ramps at five corners, rshunt 1e12; ngspice stopped at ff_hot on the 1 ms ramp (pending list) |
 | ready_time | at most 0.5 us | 0.30 us | fs_hot_low |
 | range_level, range_level_idd | at most 1 %, 10 uA | 0.0075 %, 5.3 uA | fs_hot_low, ff_hot |
 | transfer_lin | at most 3 % | 0.29 % | ff_hot |
-| model_agreement | at most 20 % | 23.3 %, missed | fs_hot_low, IX 2 uA, VY 0.8 V (pending list) |
+| model_agreement | at most 20 % | 23.3 %, missed | fs_hot_low, IX 2 uA, VY 0.8 V; no value at ff_hot, IX 100 uA, VY 0.8 V (pending list) |
+| wakeup_model | at most 2.5 us | 1.91 us | 19 of 20 points; no value at ff_hot, IX 100 uA, VY 0.8 V (pending list) |
+| model_agreement_low | at most 20 % | 9.7 % | tt, IX 0.4 uA, VY 0.8 V |
+| gain_error_low | at most 1 % | 3.77 %, missed | ff_hot, IX 0.4 uA, VY 2.0 V (pending list) |
+| idd_on_low | at most 1.0 mA | met at 4 corners | ngspice stopped at ff_hot (pending list) |
 | core_offset, core_drain_balance (core alone) | 0.5 mV, 20 mV | met | `signoff/ccii.toml`, drc, lvs and pex pass |
 
-The low range's gain error (pending), the model's agreement (pending), the re-enable after a
-short off time (pending, design review R49) and pm_loop are not met. `make crossings` was not
+The low range's gain error, the model's agreement, the re-enable after a short off time
+(design review R49) and pm_loop are not met, and four runs gave no value (pending list). `make crossings` was not
 run again on the new handover; `runs/crossings.md` still holds commit 4ad33a5's figures, and
 the wake-up crossings are held by `signoff/wake_crossings.toml`.
 
