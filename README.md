@@ -53,7 +53,7 @@ on the pending list since, and no run has been made after that. The cause was no
 | offset_sys, drain_balance, cancel_match | 0.5 mV, 20 mV, 20 mV | 0.054 mV, 13.3 mV, 1.72 mV | ss_cold and ff_hot, IX 120 uA |
 | gain_error | at most 1 % | 0.79 % | ff_hot, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
-| pm_loop | at least 55 deg | no figure | the loop bench's reading refuses every point (pending list) |
+| pm_loop | at least 55 deg | no figure; about 52 deg by hand | the loop bench's reading refuses every point, since the dominant pole now lies under its 1 Hz start; a hand run from 1 mHz at tt, IX 2 uA, VY 0.8 V gives about 52 deg (pending list) |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | startup, startup_out_end | 1; at most 1 % | 1 at 19 of 20 points; 0.00055 % | both ramps at five corners, rshunt 1e12; ngspice stopped at ff_hot on the 1 ms ramp (pending list) |
 | ready_time | at most 0.5 us | 0.30 us | fs_hot_low |
