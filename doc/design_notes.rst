@@ -633,7 +633,7 @@ Crossings on commit 4ad33a5 where ngspice stopped
    rppd spread sets the transresistance.
 
 Run time of the sign-off with the handover by state
-   The ``.ci/run`` on a clean clone of commit e8db259 ran for more than 70 minutes on eight
+   The ``.ci/run`` on a clean clone of commit e8db259 ran for 1 h 28 min on eight
    cores against the 30-minute aim, with the three configurations side by side. The run
    folders of its ``signoff/biltrac.toml`` give the wall time of each bench's runs, summed
    while the cores were shared, so each sum is longer than the bench alone: startup 93 min

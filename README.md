@@ -33,14 +33,16 @@ under 1.5 uA marks the handover. The design and its failures are described in
 
 Not signed off. The wake cell was redesigned so that the conveyor is handed X on states
 (design notes, 'Handover by state'). The figures below are from the `.ci/run` on a clean clone
-of commit e8db259 with an empty HOME where that run had read them when this was written, and
-from `signoff sim` runs of the same cell named beside them; the run took over 70 minutes on
+of commit e8db259 with an empty HOME, and
+from `signoff sim` runs of the same cell named beside them; the run took 1 h 28 min on
 eight cores, against an aim of 30. Every channel figure is from the whole channel with the
 conveyor core extracted from its layout and the other cells as schematics. In that run the
 loop bench's reading refused every point (pm_loop), a locked row that commit e8db259 did not
 list as pending, so that run cannot sign `signoff/biltrac.toml` off or leave it open; pm_loop is
-on the pending list since, and no run has been made after that. The cause was not traced.
-`signoff/ccii.toml` and `signoff/wake_crossings.toml` gave SIGNOFF PASS in that run.
+on the pending list since, with what a hand run of its deck shows, and no run has been made
+after that. That run ended SIGNOFF FAIL for `signoff/biltrac.toml` (pm_loop, four runs with no
+value, and the slow-release fault, which cannot be judged while its row has none), and SIGNOFF
+PASS for `signoff/ccii.toml` and `signoff/wake_crossings.toml`; `.ci/run` exited 2.
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
