@@ -473,9 +473,9 @@ N 4920 200 4930 200 {lab=X}
 N 4930 200 4930 170 {lab=X}
 N 4930 170 4920 170 {lab=X}
 N 4920 230 4920 760 {lab=VSS}
-T {X guard, smaller now that
-MXP joins it on Y after
-the handover} 4980 250 0 0 0.2 0.2 {}
+T {X guard, 320 um on Y with
+MXGM: X 154 mV under VDD at
+ss, -40 C, 120 uA, VY 2.0 V} 4980 250 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 5300 200 0 0 {name=MXP l=0.5u w=240u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 5280 200 0 0 {name=l61 sig_type=std_logic lab=ys}
