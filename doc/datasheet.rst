@@ -8,8 +8,9 @@ current IX to its Z terminal, and an adaptive offset-cancellation branch keeps t
 its input pair together whatever IX and VY, so the offset does not follow the signal. A
 cascoded PMOS mirror copies IZ into a 10 kOhm rppd resistor, and a two-stage Miller buffer
 drives the 2 pF sampling capacitor of the power-control loop's ADC with OUT = IX x 10 kOhm.
-EN powers the channel down between bursts, and from EN rising OUT settles within 1 % in at
-most 2.5 us, so every burst can be sampled. With RANGE high a low range reads 0.4 to 20 uA
+EN powers the channel down between bursts, and from EN rising, with the photodiode current
+already flowing, OUT settles within 1 % in at most 2.5 us. If the current starts with EN the
+wake-up is longer, and misses 2.5 us at sf_cold_low at IX 2 uA. With RANGE high a low range reads 0.4 to 20 uA
 into the same 1.0 V, a transresistance of 50 kOhm, for weak monitor currents.
 
 Block diagram
@@ -139,7 +140,7 @@ Operating conditions
      - 2.0
      - V
    * - Photodiode capacitance at X
-     - 
+     - 5
      - 5
      - pF
    * - Load at OUT
@@ -147,10 +148,13 @@ Operating conditions
      - 2
      - pF
 
+The Y-to-X loop takes its phase margin from the 5 pF at X. With 1 pF at X it oscillates.
+
 At VDD = 3.6 V a switch whose gate swings from rail to rail sees a gate-source voltage of
-3.6 V, which is the 3.3 V rating of the sg13_hv devices plus 10 %. The channel is specified to
-the top of that supply range as it stands, and the stress must be accepted for the product's
-lifetime or the supply held at 3.3 V plus 5 %.
+3.6 V, which is the 3.3 V rating of the sg13_hv devices plus 10 %. At every EN rising edge ENB
+pulls the reference's start-up node su and the Z mirror's node sa below VSS, so XMS3 and XMSA
+then see more than VDD across them, above the rating plus 10 % even at VDD = 3.3 V. Holding
+the supply at 3.3 V plus 5 % does not avoid this.
 
 Electrical characteristics
 --------------------------
@@ -180,6 +184,10 @@ The IZ/IX gain error misses its limit at IX = 0.4 uA: a nearly fixed current of 
 conveyor's X and Z copies (6 to 9 nA), which the first range meets at 2 uA, and the X guard's
 leakage at the hot corners. The attempts are in the design notes. The wake-up meets its limit
 in both ranges since the conveyor is handed X on states rather than after a delay.
+
+The gain error and transfer rows are without mismatch. Mismatch, chiefly between the
+conveyor's X and Z copies, adds an untrimmed offset to the reading that no row bounds. At
+IX = 2 uA it can be a large part of the reading.
 
 The reference's start-up is shown with 1 TOhm from every node to ground (``rshunt=1e12``, as
 in every bench): ``signoff sim signoff/biltrac.toml startup`` at the five corners, on commit

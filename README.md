@@ -5,9 +5,10 @@ access-network chip, on IHP SG13G2 with sg13_hv devices, 3.0 to 3.6 V and -40 to
 second-generation current conveyor (CCII+) with adaptive offset cancellation holds the photodiode
 anode X at VY and conveys its current IX (2 to 100 uA) to a Z mirror. The mirror copies it into a
 10 kOhm rppd, and a two-stage Miller buffer hands OUT = IX x 10 kOhm to a 2 pF ADC sampling
-capacitor. From enable, OUT settles within 1 % in at most 2.5 us, so the laser's power-control loop
-can sample every burst. With RANGE high a low range reads 0.4 to 20 uA into the same 1.0 V, a
-transresistance of 50 kOhm.
+capacitor. From EN rising, with the photodiode current already flowing, OUT settles within 1 % in
+at most 2.5 us, so the laser's power-control loop can sample each such burst. If the current
+starts with EN the wake-up is longer, and misses 2.5 us at sf_cold_low at IX 2 uA. With RANGE
+high a low range reads 0.4 to 20 uA into the same 1.0 V, a transresistance of 50 kOhm.
 
 ```
   EN --> biltrac_bias: beta multiplier, start-up, ENB, RDY --5 uA copies--> every block
@@ -55,7 +56,7 @@ PASS for `signoff/ccii.toml` and `signoff/wake_crossings.toml`; `.ci/run` exited
 | offset_sys, drain_balance, cancel_match | 0.5 mV, 20 mV, 20 mV | 0.054 mV, 13.3 mV, 1.72 mV | ss_cold and ff_hot, IX 120 uA |
 | gain_error | at most 1 % | 0.79 % | ff_hot, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
-| pm_loop | at least 55 deg | no figure; about 52 deg by hand | the loop bench's reading refuses every point, since the dominant pole now lies under its 1 Hz start; a hand run from 1 mHz at tt, IX 2 uA, VY 0.8 V gives about 52 deg (pending list) |
+| pm_loop | at least 55 deg | no figure; about 52 deg by hand | the loop bench's reading refuses every point, since the dominant pole now lies under its 1 Hz start; a hand run from 1 mHz at tt, IX 2 uA, VY 0.8 V gives about 52 deg. The margin misses at every corner, and is lowest at ff_hot and at the fast corners (pending list) |
 | pm_buffer | at least 60 deg | 69.2 deg | ff_hot, IX 100 uA |
 | startup, startup_out_end | 1; at most 1 % | 1 at 19 of 20 points; 0.00055 % | both ramps at five corners, rshunt 1e12; ngspice stopped at ff_hot on the 1 ms ramp (pending list) |
 | ready_time | at most 0.5 us | 0.30 us | fs_hot_low |
