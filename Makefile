@@ -100,7 +100,9 @@ plots: netlist extract
 	python3 doc/plot_wakeup.py $(WAKE_RUN)/ss_cold_ix_2e-06_vy_2.0/wakeup_nodes.txt doc/wakeup_ss_cold.png \
 	  "wakeup bench, ss_cold, IX = 2 uA, VY = 2.0 V, extracted core"
 
-# the datasheet's tables and plots, from the last signoff run of both configurations; needs matplotlib
+# the datasheet's tables and plots, from the last signoff run of both configurations; a plot drawn
+# at the point that a row picks is left out, with a sentence saying so, where the run gave that row
+# no value; needs matplotlib
 datasheet:
 	python3 doc/datasheet.py build/signoff/biltrac build/signoff/ccii "signoff run on $$(git describe --always --dirty)"
 

@@ -256,6 +256,17 @@ def plot_loop(run, picture):
     figure.savefig(picture, dpi=80)
 
 
+def figure_section(run, row, plot, picture, caption, what):
+    """A figure drawn at the point that a row picks, or, where the run gave the row no value, a sentence
+    that says so; an older picture is removed, so that none from another run stands in the datasheet."""
+    if values(run).get(row):
+        plot(run, picture)
+        return f".. figure:: {picture.name}\n\n" + "".join(f"   {line}\n" for line in caption)
+    picture.unlink(missing_ok=True)
+    return (f"No plot of {what} is shown: it is drawn at the point that {row} picks, and this run gave\n"
+            f"{row} no value (see Not signed off).\n")
+
+
 def length(text):
     return float(text[:-1]) * 1e-6 if text.endswith("u") else float(text)
 
@@ -308,9 +319,16 @@ def main(biltrac_run, ccii_run, label):
     (ROOT / "doc" / "datasheet_rows.rst").write_text(header + row_table(configurations, runs))
     (ROOT / "doc" / "datasheet_rows_low.rst").write_text(header + row_table(configurations, runs, low=True))
     (ROOT / "doc" / "datasheet_area.rst").write_text(header + area_table(ccii_run))
-    plot_wakeup(biltrac_run, ROOT / "doc" / "datasheet_wakeup.png")
+    wakeup = figure_section(biltrac_run, "wakeup_model", plot_wakeup, ROOT / "doc" / "datasheet_wakeup.png",
+                            ["Wake-up at the point where the model's wake-up is longest: OUT of the transistor channel",
+                             "with the extracted core, and of the model with its parameters from that corner's block",
+                             "runs. The grey lines are the 1 % band."], "the wake-up")
+    (ROOT / "doc" / "datasheet_wakeup.rst").write_text(header + wakeup)
     plot_transfer(biltrac_run, ROOT / "doc" / "datasheet_transfer.png")
-    plot_loop(biltrac_run, ROOT / "doc" / "datasheet_loop.png")
+    loop = figure_section(biltrac_run, "pm_loop", plot_loop, ROOT / "doc" / "datasheet_loop.png",
+                          ["Gain and phase of the Y-to-X loop with 5 pF at X at the point of least phase margin,",
+                           "from the loop bench's two injections at the X to XS joint."], "the Y-to-X loop")
+    (ROOT / "doc" / "datasheet_loop.rst").write_text(header + loop)
 
 
 if __name__ == "__main__":

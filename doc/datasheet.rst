@@ -190,11 +190,12 @@ conveyor's X and Z copies, adds an untrimmed offset to the reading that no row b
 IX = 2 uA it can be a large part of the reading.
 
 The reference's start-up is shown with 1 TOhm from every node to ground (``rshunt=1e12``, as
-in every bench): ``signoff sim signoff/biltrac.toml startup`` at the five corners, on commit
-80604ff with the start-up rows added, ramps the supply over 1 us and over 1 ms with EN high,
-then takes EN low and high again, in the first range at IX = 100 uA and in the low range at
-20 uA. All 20 runs start (startup, startup_low), and OUT at the end lies within 0.0006 % of
-its value from power-up (startup_out_end, startup_out_end_low, at most 1 %). Earlier runs of
+in every bench): the startup bench at the five corners ramps the supply over 1 us and over
+1 ms with EN high, then takes EN low and high again, in the first range at IX = 100 uA and in
+the low range at 20 uA. In the ``.ci/run`` of commit b6edf01 19 of the 20 runs start
+(startup, startup_low), and OUT at the end lies within 0.0006 % of its value from power-up
+(startup_out_end, startup_out_end_low, at most 1 %); in the first range at ff_hot on the 1 ms
+ramp ngspice stopped at 0.45 ms, so that run has no value (see Not signed off). Earlier runs of
 this bench had 100 MOhm at every node, which seeds the reference, and no longer stand. On the
 1 ms ramp X rises up to 55 mV above VDD while RDY is high (sf_cold_low); no row judges it.
 
@@ -207,11 +208,7 @@ that the five corners leave out are recorded in ``runs/crossings.md`` (``make cr
 Typical curves
 --------------
 
-.. figure:: datasheet_wakeup.png
-
-   Wake-up at the point where the model's wake-up is longest: OUT of the transistor channel
-   with the extracted core, and of the model with its parameters from that corner's block
-   runs. The grey lines are the 1 % band.
+.. include:: datasheet_wakeup.rst
 
 .. figure:: datasheet_transfer.png
 
@@ -219,10 +216,7 @@ Typical curves
    corners is the rppd spread of the sense resistor, which the transfer rows judge at the
    typical corner alone.
 
-.. figure:: datasheet_loop.png
-
-   Gain and phase of the Y-to-X loop with 5 pF at X at the point of least phase margin,
-   from the loop bench's two injections at the X to XS joint.
+.. include:: datasheet_loop.rst
 
 Behavioural model
 -----------------
@@ -317,7 +311,8 @@ Planted faults
        with 1 TOhm at every node (design notes, 'Start-up shown without shunts')
    * - slow_release
      - CRD, the release delay after RDY, drawn at ten times its area
-     - wakeup_model, at ss_cold and sf_cold_low
+     - wakeup_model; not judged in the ``.ci/run`` of commit b6edf01, where wakeup_model had no
+       value at one point without the fault (see Not signed off)
    * - pair_gate_swap
      - One segment of M2 in the layout on the gate of M1
      - LVS of the drawn core

@@ -34,26 +34,22 @@ under 1.5 uA marks the handover. The design and its failures are described in
 
 Not signed off. The wake cell was redesigned so that the conveyor is handed X on states
 (design notes, 'Handover by state'). The figures below are from the `.ci/run` on a clean clone
-of commit e8db259 with an empty HOME, and
-from `signoff sim` runs of the same cell named beside them; the run took 1 h 28 min on
-eight cores, against an aim of 30. Every channel figure is from the whole channel with the
-conveyor core extracted from its layout and the other cells as schematics. In that run the
-loop bench's reading refused every point (pm_loop), a locked row that commit e8db259 did not
-list as pending, so that run cannot sign `signoff/biltrac.toml` off or leave it open; pm_loop is
-on the pending list since, with what a hand run of its deck shows, and no run has been made
-after that. That run ended SIGNOFF FAIL for `signoff/biltrac.toml` (pm_loop, four runs with no
-value, and the slow-release fault, which cannot be judged while its row has none), and SIGNOFF
-PASS for `signoff/ccii.toml` and `signoff/wake_crossings.toml`; `.ci/run` exited 2.
+of commit b6edf01 with an empty HOME, except the one marked as a hand run; the run took 60 min
+on eight cores, against an aim of 30. Every channel figure is from the whole channel with the
+conveyor core extracted from its layout and the other cells as schematics. That run ended
+SIGNOFF OPEN for `signoff/biltrac.toml`, every row and fault that it failed or left without a
+value being on the pending list, and SIGNOFF PASS for `signoff/ccii.toml` and
+`signoff/wake_crossings.toml`; `.ci/run` exited 0.
 
 | Row | Limit | Worst seen | Where |
 |---|---|---|---|
 | wakeup | at most 2.5 us | 1.72 us | ss_cold, IX 2 uA, VY 0.8 V |
-| wakeup_low | at most 2.5 us | 2.23 us | ss_cold, IX 0.4 uA, VY 0.8 V (`signoff sim` on a copy with a8bd4b7's wake cell) |
+| wakeup_low | at most 2.5 us | 2.23 us | ss_cold, IX 0.4 uA, VY 0.8 V |
 | wakeup_cold_high, wakeup_low_crossings | at most 2.5 us | 1.77 us, 2.45 us | fs_cold_high IX 2 uA; ff_hot_wcs IX 0.4 uA, VY 2.0 V (`signoff/wake_crossings.toml`) |
 | x_headroom, x_headroom_off | at least 100 mV | 154 mV, 144 mV | ss_cold, IX 120 uA, VY 2.0 V (-40 C for the power-down) |
-| x_rest | at most 1000 mV | 768 mV | ss_cold, -40 C, IX 120 uA, VY 0.8 V |
-| idd_off | at most 2 uA | 0.023 uA | ff_hot, 95 C, IX 120 uA |
-| offset_sys, drain_balance, cancel_match | 0.5 mV, 20 mV, 20 mV | 0.054 mV, 13.3 mV, 1.72 mV | ss_cold and ff_hot, IX 120 uA |
+| x_rest | at most 1000 mV | 764 mV | ss_cold, -40 C, IX 120 uA, VY 2.0 V |
+| idd_off | at most 2 uA | 0.023 uA | ff_hot, 95 C, IX 100 uA |
+| offset_sys, drain_balance, cancel_match | 0.5 mV, 20 mV, 20 mV | 0.021 mV, 5.12 mV, 1.51 mV | ss_cold, IX 100 uA, VY 0.8 V; cancel_match at ff_hot, IX 100 uA, VY 2.0 V |
 | gain_error | at most 1 % | 0.79 % | ff_hot, IX 2 uA, VY 2.0 V |
 | rx | at most 10 Ohm | 0.39 Ohm | ss_cold, IX 100 uA, VY 0.8 V |
 | pm_loop | at least 55 deg | no figure; about 52 deg by hand | the loop bench's reading refuses every point, since the dominant pole now lies under its 1 Hz start; a hand run from 1 mHz at tt, IX 2 uA, VY 0.8 V gives about 52 deg. The margin misses at every corner, and is lowest at ff_hot and at the fast corners (pending list) |
@@ -95,7 +91,8 @@ builds the model under Verilator and runs the burst testbench; `make model-param
 model bench's block runs at tt again and rewrites the burst testbench's table
 `model/tt.params`, and from it the two bad tables of the model's tests (`tests/cases/`).
 `make datasheet` regenerates the datasheet's tables and plots from the
-last `signoff run` of both configurations, and `make plots` redraws
+last `signoff run` of both configurations, leaving out with a sentence a plot whose row has no
+value in that run, and `make plots` redraws
 `doc/wakeup_ss_cold.png`; both need matplotlib. `make mismatch` (300 samples at three points)
 and `make crossings` (the crossings of the ranges that the sign-off corners leave out) run
 outside CI and write their tables under `runs/`. `bash .ci/run` does all that CI does from a
