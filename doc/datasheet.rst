@@ -10,8 +10,9 @@ cascoded PMOS mirror copies IZ into a 10 kOhm rppd resistor, and a two-stage Mil
 drives the 2 pF sampling capacitor of the power-control loop's ADC with OUT = IX x 10 kOhm.
 EN powers the channel down between bursts, and from EN rising, with the photodiode current
 already flowing, OUT settles within 1 % in at most 2.5 us. If the current starts with EN the
-wake-up is longer, and misses 2.5 us at sf_cold_low at IX 2 uA. With RANGE high a low range reads 0.4 to 20 uA
-into the same 1.0 V, a transresistance of 50 kOhm, for weak monitor currents.
+wake-up is longer, and misses 2.5 us at sf_cold_low at IX 2 uA. With RANGE high a low range
+reads 0.4 to 20 uA into the same 1.0 V, a transresistance of 50 kOhm, for weak monitor
+currents.
 
 Block diagram
 -------------
